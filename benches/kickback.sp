@@ -1,0 +1,112 @@
+Kick-back error per unit of weight imbalance, whole macro
+
+* Flag 1 has the largest imbalance of the reference matrix (W+ - W- = -8). Its threshold is
+* bisected twice with the other bands and TVT at VCM: on band 4 (weight -3) in normal mode, and
+* on TVT in test mode. The nominal devices match, so the threshold error in units is set by the
+* macro's own asymmetry between the nodes, which is dominated by kick-back through the lagging
+* band lines. k is that error divided by the imbalance. Each step restarts a run of three
+* conversions, reads the flag at the third, and halves the interval, 10 steps from +/-0.1 V.
+* Each figure is printed as soon as its search ends, because a vector made with let lives in
+* the plot of the last run and is gone after the next one.
+
+.param tclk=5n vcm=0.6 vrst=0.85
+.param vband=0 vtest=0 mode=0
+
+.include ../spice/nensign.spice
+.include ../build/netlist/matrix.spice
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vvcm vcm_source 0 {vcm}
+Rvcm vcm_source vcm 20
+Vvrst vrst_source 0 {vrst}
+Rvrst vrst_source vrst 20
+
+* inputs
+Vvin0 vin0_source 0 {vcm}
+Rvin0 vin0_source vin0 500
+Vvin1 vin1_source 0 {vcm}
+Rvin1 vin1_source vin1 500
+Vvin2 vin2_source 0 {vcm}
+Rvin2 vin2_source vin2 500
+Vvin3 vin3_source 0 {vcm}
+Rvin3 vin3_source vin3 500
+Vvin4 vin4_source 0 {vcm+vband}
+Rvin4 vin4_source vin4 500
+Vvin5 vin5_source 0 {vcm}
+Rvin5 vin5_source vin5 500
+Vvin6 vin6_source 0 {vcm}
+Rvin6 vin6_source vin6 500
+Vvin7 vin7_source 0 {vcm}
+Rvin7 vin7_source vin7 500
+Vtvt tvt_source 0 {vcm+vtest}
+Rtvt tvt_source tvt 500
+Vtest test_source 0 {mode*vdd}
+Rtest test_source test 500
+
+* CLK starts high so that the reset holds the nodes at the operating point; first rise at tclk
+Vclk clk_source 0 PULSE({vdd} 0 {tclk/2-50p} 100p 100p {tclk/2-100p} {tclk})
+Rclk clk_source clk 500
+
+xdut vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vcm vrst tvt test clk flag0 flag1 flag2 flag3 vdd 0 nensign
+Cflag0 flag0 0 20f
+Cflag1 flag1 0 20f
+Cflag2 flag2 0 20f
+Cflag3 flag3 0 20f
+
+.ic v(xdut.p0)={vrst} v(xdut.n0)={vrst} v(xdut.p1)={vrst} v(xdut.n1)={vrst} v(xdut.p2)={vrst} v(xdut.n2)={vrst} v(xdut.p3)={vrst} v(xdut.n3)={vrst}
+
+Vperiod period_node 0 {tclk}
+
+.control
+save v(flag1)
+let period = @vperiod[dc]
+let supply = @vdd[dc]
+let sample = 3*period + 0.9n
+let tstop = sample + 0.05n
+
+* normal mode, band 4 of weight -3: the flag is high below the threshold
+let lo = -0.1
+let hi = 0.1
+let step = 0
+while step < 10
+  let mid = (lo + hi)/2
+  alterparam vband = $&mid
+  alterparam vtest = 0
+  alterparam mode = 0
+  reset
+  tran 20p $&tstop
+  meas tran level find v(flag1) at=$&sample
+  if level > supply/2
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let step = step + 1
+end
+let k_normal = 3*(lo + hi)/16
+echo "k_normal = $&k_normal"
+
+* test mode, TVT on the test unit of P1: the flag is high above the threshold
+let lo = -0.1
+let hi = 0.1
+let step = 0
+while step < 10
+  let mid = (lo + hi)/2
+  alterparam vband = 0
+  alterparam vtest = $&mid
+  alterparam mode = 1
+  reset
+  tran 20p $&tstop
+  meas tran level find v(flag1) at=$&sample
+  if level > supply/2
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let k_test = 0 - (lo + hi)/16
+echo "k_test = $&k_test"
+.endc
+.end

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reading and hand calculation against the requirements. Each finding below is a case that breaks the plan as first written, with the fix carried into the design and the bench or run that covers it. A finding whose cover does not exist yet says so.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow_cold a band at VCM sees VTN + abs(VTP) of about 1.25 V against a 1.08 V supply, so a plain transmission gate is off at mid-rail. Sized for 300 ohm the gates cost about 1.8 mW. Sized for power they leave 0.3 to 0.8 units of the previous vector on the band lines.
+     - breaks function_corners or power
+     - Every gate that passes VIN, VCM or TVT has its NMOS gate on a boosted line. R_on at most 500 ohm from 0.2 to 1.0 V at slow_cold.
+     - switch bench at slow_cold (switch_ron, switch_residual), macro at every corner with full-scale reversals among the vectors
+   * - R2
+     - When CMP rises the input devices draw about 35 fC from each node. Weight units sit on band lines behind 500 ohm and lag, so a flag with 6 units of imbalance shifts by about 0.07 units and 12 against none by up to 0.5.
+     - breaks threshold, test_trip and model_agreement
+     - Each comparator input carries a neutralizing device whose channel vanishes on the edge where the input channel forms. Budget k times 12 at most 0.03 units.
+     - kickback bench in both modes (kickback_normal, kickback_test), mismatch and trip benches
+   * - R3
+     - At slow the comparator released its channel charge 0.1 ns before the nodes floated, leaving them about 80 mV above VRST, and a PMOS reset switch leaked 40 to 80 mV over the float.
+     - breaks function_corners at slow
+     - CMP falls together with RST rising. The reset switch is an NMOS on a boosted gate. Differential droop budget 0.3 mV in 2.5 ns at slow.
+     - droop bench at slow (float_droop), macro at slow, decision bench over VRST +/- 0.2 V
+   * - R4
+     - A symmetric pair gives thresholds near zero in both modes, so a test path of gain 0.5 or a model with the wrong attenuation still agrees.
+     - lets a wrong design pass
+     - Normal-mode thresholds are bisected on one band around a base vector that puts about 1 unit on the flag. The trip bench prints the test path's gain.
+     - trip bench (test_trip) and its gain goal. The model and the tester are not built yet.
+   * - R5
+     - A comparator input device 10 % narrow gives about 0.37 units of offset and still passes function_typical and model_agreement.
+     - lets a wrong design pass
+     - The width fault is aimed at the threshold rows. The matrix-writer fault, which the model does not see, is aimed at model_agreement.
+     - P and N swapped at one comparator is planted against decision_time. The width and writer faults are listed in signoff/pending.
+   * - R6
+     - The threshold budget left out the current factor and length spread and the comparator's gate capacitance, and 30 samples scatter sigma by about 13 %.
+     - costs the margin of a binding row
+     - Input pair W L at least 12 um2 with L at least 0.5 um from separate instances. 3 sigma budgeted at 0.18 units with a mean of at most 0.03.
+     - mismatch bench, 30 samples, per flag
+   * - R7
+     - Restarted bisections and per-flag runs cost about 150 core-minutes and broke the 12-minute cap of one run.
+     - breaks CI time
+     - The four flags are bisected together in one run a sample, and searches stop and resume one transient.
+     - mismatch and trip benches, CI wall time in the README
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A clock booster lifts for one phase and recharges in the other, so it cannot hold a gate on for a whole cycle. At slow_cold the test line floats during evaluation in normal mode. With 0.4 V on every band and 12 positive units a flag, it is pulled up about 0.11 V through four test units, which adds about 0.11 units of error.
+     - breaks threshold rows at slow_cold
+     - Each band and the test line have a second VCM gate, boosted in the evaluation phase and selected by TEST, on their own boosted lines. No boosted line is held for more than one phase.
+     - switch bench (t_line_mv) at slow_cold
+   * - S2
+     - The bands follow VIN until t_hold, but the pin table gave no window in which VIN must be stable. A source that changes on the CLK rise moves the nodes during the decision.
+     - lets a wrong design pass
+     - VIN and TVT must be stable from the CLK fall until CLK rise + 1.2 ns. The macro bench changes its vectors at both edges of that window.
+     - macro bench
+   * - S3
+     - The mismatch bench bisected around one base vector of unstated common mode. The current-factor, length and latch terms grow with overdrive, so sigma near VRST + 0.15 V is about 20 % above the figure near VRST.
+     - lets a wrong design pass
+     - The base vector puts the flags at their highest reachable common mode near zero dot product. A run at the lowest common mode is kept for comparison.
+     - mismatch bench. The low-common-mode comparison run is not recorded yet.

@@ -1,0 +1,56 @@
+.subckt nensign VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 VCM VRST TVT TEST CLK FLAG0 FLAG1 FLAG2 FLAG3 VDD VSS
+
+* phases and selects
+xphase CLK CMP CMPB RST EVAL VCMP VDD VSS phase_gen
+xmux EVAL RST TEST TVT VCM T BC BT BU SV SVB ST SHT SHB VDD VSS test_mux
+
+* boosted gate lines
+* gate_boost: PHI LINE VDD VSS, the kick capacitor scaled to each line's load
+xboostv SV BV VDD VSS gate_boost kick=9u
+xboostc VCMP BC VDD VSS gate_boost kick=8.5u
+xboostb SHB BB VDD VSS gate_boost kick=8u
+xboostt ST BT VDD VSS gate_boost kick=3.5u
+xboostu SHT BU VDD VSS gate_boost kick=3.5u
+* the reset switches of the core load rsth with about 640 ff of gate, so five boosters share it
+xboostr0 RST RSTH VDD VSS gate_boost kick=9u
+xboostr1 RST RSTH VDD VSS gate_boost kick=9u
+xboostr2 RST RSTH VDD VSS gate_boost kick=9u
+xboostr3 RST RSTH VDD VSS gate_boost kick=9u
+xboostr4 RST RSTH VDD VSS gate_boost kick=9u
+
+* band switches
+* band_switch: VIN VCM B BV SVB BC BB VDD VSS
+xband0 VIN0 VCM B0 BV SVB BC BB VDD VSS band_switch
+xband1 VIN1 VCM B1 BV SVB BC BB VDD VSS band_switch
+xband2 VIN2 VCM B2 BV SVB BC BB VDD VSS band_switch
+xband3 VIN3 VCM B3 BV SVB BC BB VDD VSS band_switch
+xband4 VIN4 VCM B4 BV SVB BC BB VDD VSS band_switch
+xband5 VIN5 VCM B5 BV SVB BC BB VDD VSS band_switch
+xband6 VIN6 VCM B6 BV SVB BC BB VDD VSS band_switch
+xband7 VIN7 VCM B7 BV SVB BC BB VDD VSS band_switch
+
+* matrix and core
+xmatrix B0 B1 B2 B3 B4 B5 B6 B7 T VCM P0 N0 P1 N1 P2 N2 P3 N3 VSS matrix
+xcore P0 N0 P1 N1 P2 N2 P3 N3 VRST CMP CMPB RSTH FLAG0 FLAG1 FLAG2 FLAG3 VDD VSS core
+
+* wire loads
+XCWB0 B0 VSS cparasitic c=5f $ switch to matrix edge, the matrix carries the line across itself
+XCWB1 B1 VSS cparasitic c=5f $ as band 0
+XCWB2 B2 VSS cparasitic c=5f $ as band 0
+XCWB3 B3 VSS cparasitic c=5f $ as band 0
+XCWB4 B4 VSS cparasitic c=5f $ as band 0
+XCWB5 B5 VSS cparasitic c=5f $ as band 0
+XCWB6 B6 VSS cparasitic c=5f $ as band 0
+XCWB7 B7 VSS cparasitic c=5f $ as band 0
+XCWT T VSS cparasitic c=5f $ mux to matrix edge
+XCWBV BV VSS cparasitic c=20f $ runs along all eight band switches
+XCWBC BC VSS cparasitic c=22f $ eight band switches and the test mux
+XCWBB BB VSS cparasitic c=20f $ runs along all eight band switches
+XCWBT BT VSS cparasitic c=5f $ test mux only
+XCWBU BU VSS cparasitic c=5f $ test mux only
+XCWSVB SVB VSS cparasitic c=20f $ pmos gates of all eight band switches
+XCWF0 FLAG0 VSS cparasitic c=5f $ latch to macro edge
+XCWF1 FLAG1 VSS cparasitic c=5f $ as flag 0
+XCWF2 FLAG2 VSS cparasitic c=5f $ as flag 0
+XCWF3 FLAG3 VSS cparasitic c=5f $ as flag 0
+.ends nensign
