@@ -24,12 +24,8 @@ Rvrst vrst_source vrst 20
 Vclk clk_source 0 PULSE({vdd} 0 {tper/2-50p} 100p 100p {tper/2-100p} {tper})
 Rclk clk_source clk 500
 xphase clk cmp cmpb rst eval vcmp vdd 0 phase_gen
-* five boosters in parallel, as the macro drives the reset line
-xboostr0 rst rsth vdd 0 gate_boost kick=9u
-xboostr1 rst rsth vdd 0 gate_boost kick=9u
-xboostr2 rst rsth vdd 0 gate_boost kick=9u
-xboostr3 rst rsth vdd 0 gate_boost kick=9u
-xboostr4 rst rsth vdd 0 gate_boost kick=9u
+* the reset line driver as the macro has it
+xboostr rst rsth vdd 0 gate_boost kick=24u pre=20u pass=15u pull=8u
 XWRSTH rsth 0 cparasitic c=10f
 XWCMP cmp 0 cparasitic c=20f
 XWCMPB cmpb 0 cparasitic c=20f
@@ -42,8 +38,8 @@ Cflag3 flag3 0 20f
 
 * band lines
 * Conversion k is decided at CLK rise k. Its band levels are applied from T/2 + 1 ns after the
-* previous rise until 1.2 ns after its own, and the lines sit on VCM in between. RSTH falls
-* 0.25 to 0.75 ns after RST at slow, and a band step while the switches still conduct is partly
+* previous rise until 1.2 ns after its own, and the lines sit on VCM in between. RSTH is
+* down about 0.7 ns after RST at slow, and a band step while the switches still conduct is partly
 * lost, which would spoil the 2 mV. The sign alternates every conversion, so every flag must
 * toggle at every decision, and flags 1 and 3 run opposite to flags 0 and 2.
 Vbp0 bp0_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.3n} {vcm})

@@ -25,12 +25,8 @@ Vcmpb cmpb_source 0 {vdd}
 Rcmpb cmpb_source cmpb 500
 Vrst rst_source 0 PWL(0 0 0.5n 0 0.6n {vdd} 3n {vdd} 3.1n 0)
 Rrst rst_source rst 500
-* five boosters in parallel, as the macro drives the reset line
-xboostr0 rst rsth vdd 0 gate_boost kick=9u
-xboostr1 rst rsth vdd 0 gate_boost kick=9u
-xboostr2 rst rsth vdd 0 gate_boost kick=9u
-xboostr3 rst rsth vdd 0 gate_boost kick=9u
-xboostr4 rst rsth vdd 0 gate_boost kick=9u
+* the reset line driver as the macro has it
+xboostr rst rsth vdd 0 gate_boost kick=24u pre=20u pass=15u pull=8u
 XWRSTH rsth 0 cparasitic c=10f
 
 xcore p0 n0 p1 n1 p2 n2 p3 n3 vrst cmp cmpb rsth flag0 flag1 flag2 flag3 vdd 0 core
@@ -40,7 +36,7 @@ Cflag2 flag2 0 20f
 Cflag3 flag3 0 20f
 
 * band lines
-* RSTH falls about 0.25 ns after RST and takes 0.5 ns at slow, so the pair of flag 0 moves
+* RSTH is down about 0.7 ns after RST falls at slow, so the pair of flag 0 moves
 * 1 ns after RST falls; the other nodes stay at VRST
 Vbp0 bp0_source 0 PWL(0 {vcm} 4n {vcm} 4.1n {vcm+drive_p})
 Rbp0 bp0_source bp0 500

@@ -29,18 +29,16 @@ rtvt tvt_src TVT 500
 
 * front end
 xphase CLK CMP CMPB RST EVAL VCMP vdd 0 phase_gen
-xmux EVAL RST TEST TVT VCM T BC BT BU SV SVB ST SHT SHB vdd 0 test_mux
-xboostv SV BV vdd 0 gate_boost kick=9u
+xmux EVAL RST TEST TVT VCM T BC BT BV SV SVB ST SHB vdd 0 test_mux
+xboostv SV BV vdd 0 gate_boost kick=9.6u
 xboostc VCMP BC vdd 0 gate_boost kick=8.5u
 xboostb SHB BB vdd 0 gate_boost kick=8u
 xboostt ST BT vdd 0 gate_boost kick=3.5u
-xboostu SHT BU vdd 0 gate_boost kick=3.5u
 xboostr RST RSTH vdd 0 gate_boost kick=5u
-XCWBV BV 0 cparasitic c=20f
+XCWBV BV 0 cparasitic c=25f
 XCWBC BC 0 cparasitic c=22f
 XCWBB BB 0 cparasitic c=20f
 XCWBT BT 0 cparasitic c=5f
-XCWBU BU 0 cparasitic c=5f
 XCWSVB SVB 0 cparasitic c=20f
 XCWRSTH RSTH 0 cparasitic c=26f
 XCWCMP CMP 0 cparasitic c=60f

@@ -2,21 +2,18 @@
 
 * phases and selects
 xphase CLK CMP CMPB RST EVAL VCMP VDD VSS phase_gen
-xmux EVAL RST TEST TVT VCM T BC BT BU SV SVB ST SHT SHB VDD VSS test_mux
+xmux EVAL RST TEST TVT VCM T BC BT BV SV SVB ST SHB VDD VSS test_mux
 
 * boosted gate lines
 * gate_boost: PHI LINE VDD VSS, the kick capacitor scaled to each line's load
-xboostv SV BV VDD VSS gate_boost kick=9u
+xboostv SV BV VDD VSS gate_boost kick=9.6u
 xboostc VCMP BC VDD VSS gate_boost kick=8.5u
 xboostb SHB BB VDD VSS gate_boost kick=8u
 xboostt ST BT VDD VSS gate_boost kick=3.5u
-xboostu SHT BU VDD VSS gate_boost kick=3.5u
-* the reset switches of the core load rsth with about 640 ff of gate, so five boosters share it
-xboostr0 RST RSTH VDD VSS gate_boost kick=9u
-xboostr1 RST RSTH VDD VSS gate_boost kick=9u
-xboostr2 RST RSTH VDD VSS gate_boost kick=9u
-xboostr3 RST RSTH VDD VSS gate_boost kick=9u
-xboostr4 RST RSTH VDD VSS gate_boost kick=9u
+* rsth gets a larger kick than the band lines, about 0.6 vdd, because its switches only see node
+* levels above 0.66 v, so v_gs stays under 1.45 v at fast. the higher gate lets the reset
+* switches be half as wide.
+xboostr RST RSTH VDD VSS gate_boost kick=24u pre=20u pass=15u pull=8u
 
 * band switches
 * band_switch: VIN VCM B BV SVB BC BB VDD VSS
@@ -43,11 +40,10 @@ XCWB5 B5 VSS cparasitic c=5f $ as band 0
 XCWB6 B6 VSS cparasitic c=5f $ as band 0
 XCWB7 B7 VSS cparasitic c=5f $ as band 0
 XCWT T VSS cparasitic c=5f $ mux to matrix edge
-XCWBV BV VSS cparasitic c=20f $ runs along all eight band switches
+XCWBV BV VSS cparasitic c=25f $ runs along all eight band switches and on to the test mux
 XCWBC BC VSS cparasitic c=22f $ eight band switches and the test mux
 XCWBB BB VSS cparasitic c=20f $ runs along all eight band switches
 XCWBT BT VSS cparasitic c=5f $ test mux only
-XCWBU BU VSS cparasitic c=5f $ test mux only
 XCWSVB SVB VSS cparasitic c=20f $ pmos gates of all eight band switches
 XCWF0 FLAG0 VSS cparasitic c=5f $ latch to macro edge
 XCWF1 FLAG1 VSS cparasitic c=5f $ as flag 0
