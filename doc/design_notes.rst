@@ -19,7 +19,35 @@ Wrong decision at 2 mV from unequal latch loading
    The comparator outputs were loaded by different NOR sizes, so at slow_cold a 2 mV input was decided wrongly (scratch decision run). Both sides now drive the same cell.
 
 Reset switch injection
-   A first reset switch of 4 x 10 um gave 77 mV of injection and a heavy RSTH load (scratch, typical). It was cut to 4 x 8 um.
+   A first reset switch of 4 x 10 um gave 77 mV of injection and a heavy RSTH load (scratch, typical). It was cut to 4 x 8 um, and later to 2 x 8 um on a higher boost (see Power).
+
+Threshold spread set by the second stage
+   The first cut gave a threshold sigma of 0.17 to 0.34 units per flag (mismatch bench, typical, 4 samples) against a budget of 0.060. A one-comparator scratch bench with mismatch switched on for one group of devices at a time (typical, 6 samples) split the 6.23 mV at the nodes into 4.90 mV from the second-stage input devices (2 um / 0.13 um), 3.32 mV from the PMOS latch pair, 1.77 mV from the input pair and less than 0.3 mV from the rest. The latch regenerated almost as soon as CMPB fell, when the first stage had built a gain of only about 4. Three sizings of the second stage were tried:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Second stage
+        - Scratch sigma
+        - Result
+      * - 1
+        - tail 3 um, latch PMOS 2 um, input NMOS 6 um / 0.2 um
+        - 1.59 mV
+        - rejected, decision 1.44 ns at slow with dcm = +0.2 (the input devices released only once FP and FN fell below the pair's floor at high common mode)
+      * - 2
+        - tail 12 um, latch PMOS 6 um / 0.15 um, input NMOS 3 um / 0.2 um
+        - 1.88 mV
+        - rejected, comparator energy up 11 %
+      * - 3
+        - tail 6 um, latch PMOS 4 um / 0.15 um, input NMOS 2 um / 0.2 um
+        - 3.20 mV (0.105 units)
+        - kept, energy down 6 %, decision 0.87 ns at slow
+
+   Attempt 3 gives a pooled sigma of 0.143 units on the mismatch bench (typical, 6 samples), so the threshold rows are still missed. A faster first stage (tail 3 um) raised the scratch sigma to 4.48 mV, because the gain comes from the integration time. Meeting the rows needs more first-stage gain before the latch fires, or a preamplifier, at a cost in decision time and energy that the present margins do not cover.
+
+Decision memory from the SR latch
+   At a fixed input 0.007 units from the threshold, consecutive decisions alternated (trip bench, typical). The input capacitance of a NOR pin depends on the state of the gate's other input, so the latch loads the comparator outputs unequally after each decision and moves the next threshold by about 0.11 mV either way (scratch, typical). A spare NOR on each output balanced the load and cut the effect by 75 %, but raised the decision time at slow to 0.96 to 1.0 ns, so it was reverted. The effect is 0.004 units and stays open.
 
 Front end
 ---------
@@ -40,7 +68,7 @@ Band PMOS on before the VCM gate opened
    At slow_cold the band switch's PMOS select turned on while the VCM gate still conducted (scratch timing run). The PMOS select is delayed by one long kit delay cell.
 
 RSTH booster too small for the real reset switches
-   The reset switches carry about 0.5 to 0.64 pF of gate, against the 26 fF first assumed. Five boosters in parallel drive RSTH, at a cost of about 2 pJ a conversion.
+   The first reset switches carried about 0.5 to 0.64 pF of gate, against the 26 fF first assumed, and took five boosters in parallel at about 2 pJ a conversion (see Power).
 
 t_hold spread of the kit delay cells
    The kit delay cells spread about 2.2 times between fast and slow. Keeping t_hold at least 0.6 ns at fast (0.62 ns) gives 1.41 ns at slow against the planned 1.1 ns (scratch timing runs). The decision at slow takes 0.72 ns, so the hold still follows it by more than 0.15 ns, but the reset window and the bands' return to VCM are shorter at slow than planned.
@@ -59,3 +87,33 @@ Control-language traps
 
 Mismatch bracket too narrow
    With a bracket of 0.32 units, 2 of 4 mismatch samples ended outside it (mismatch bench, typical, 4 samples). The bracket is 0.64 units in 7 steps.
+
+Power
+-----
+
+The first cut drew 1.215 mW at typical against the 0.8 mW limit (macro bench, typical), 6.1 pJ a conversion against 4.0. A scratch copy of the macro deck with eight vectors and one supply a block split it into 2.09 pJ for the RSTH drivers, 1.10 pJ for the band and test-line boosters, 0.40 pJ for test_mux, 0.75 pJ for phase_gen and 1.60 pJ for the core. Three attempts were made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Scratch energy
+     - Macro bench, typical
+   * - 1
+     - One booster with a 24 um kick capacitor lifts RSTH to about 1.6 VDD, and the reset switch is cut from 4 x 8 um to 2 x 8 um a node
+     - 4.80 pJ
+     - 0.964 mW, 256 flags
+   * - 2
+     - The test line's second VCM gate moves onto the band VIN line BV, which has the same phase, and its own booster is removed
+     - 4.49 pJ
+     - 0.911 mW, 256 flags
+   * - 3
+     - The BV kick capacitor grows from 9 um to 9.6 um to restore the band switch's R_on after attempt 2
+     - 4.50 pJ
+     - 0.891 mW, 256 flags
+
+Attempt 2 alone raised the band switch's R_on at slow_cold to 517 ohm (switch bench), because the extra gate on BV lowered its boost from 1.674 V to 1.630 V at typical, and attempt 3 brought it back to 435 ohm. A 19 um RSTH kick capacitor saved a further 0.1 pJ but reached only 1.59 V at slow_cold, where the reset time constant became 0.245 ns against 0.2 ns, so 24 um was kept. With the 0.2 ns common-mode reset time constant the RSTH line cannot cost much less than 1 pJ, so the remaining 0.45 pJ must come from the core and phase_gen. The power row stays open.
+
+Reset line overlapping the band switch
+   RSTH fell about 0.25 ns after RST and took about 0.5 ns, so it still conducted when the bands returned to VIN at T/2 + 0.2 ns and part of the band step was lost (droop bench waveform, slow). With one booster sized to the line, RSTH is below 0.8 V 88 to 152 ps before the VCM gates open (scratch macro, every corner).

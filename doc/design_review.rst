@@ -77,4 +77,4 @@ Findings on the revised plan
      - The mismatch bench bisected around one base vector of unstated common mode. The current-factor, length and latch terms grow with overdrive, so sigma near VRST + 0.15 V is about 20 % above the figure near VRST.
      - lets a wrong design pass
      - The base vector puts the flags at their highest reachable common mode near zero dot product. A run at the lowest common mode is kept for comparison.
-     - mismatch bench. The low-common-mode comparison run is not recorded yet.
+     - mismatch bench. For the reference matrix the highest common mode that all four flags reach together at zero dot product is 30 to 41 mV above VRST. A recorded pair of runs at the highest and the lowest base (10 fixed-seed samples each, typical, same seeds) gave sigmas within 0.002 units of each other, so the row is held at the high base.
