@@ -22,7 +22,9 @@ signoff: netlist
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: pytest signoff pending
+test: pytest
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=$$?; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 ci: test
 

@@ -24,33 +24,18 @@ def control(base, inverse, steps):
               f"let high = vector(4)*0 + {BRACKET}",
               "let applied = base"]
     lines += search.start_lines(4, f"{DISCARD}*period + {search.READ_AFTER_RISE}", f"{DISCARD + steps + 4}*period")
-    lines += ["",
-              "let step = 0",
-              f"while step lt {steps + 2}",
-              "  if step eq 0",
-              "    let trial = low",
-              "  else",
-              "    if step eq 1",
-              "      let trial = high",
-              "    else",
-              "      let trial = (low + high)/2",
-              "    end",
-              "  end",
-              "  let level = base + column0*trial[0] + column1*trial[1] + column2*trial[2] + column3*trial[3]"]
+    lines += ["", "let step = 0", f"while step lt {steps + 2}"]
+    lines += ["  " + line for line in search.trial_lines()]
+    lines += ["  let level = base + column0*trial[0] + column1*trial[1] + column2*trial[2] + column3*trial[3]"]
     for band in range(len(base)):
         lines += ["  " + line for line in search.alter_source(f"vvin{band}", f"applied[{band}]", f"level[{band}]")]
     lines += ["  let applied = level"]
     lines += ["  " + line for line in search.advance_lines("stopat + period")]
     lines += ["  let decided = vector(4)"]
     lines += [f"  let decided[{flag}] = v(flag{flag})[now] gt supply/2" for flag in range(4)]
-    lines += ["  echo \"search_step $&trial $&decided\"",
-              "  if step gt 1",
-              "    let high = decided*trial + (1 - decided)*high",
-              "    let low = (1 - decided)*trial + decided*low",
-              "  end",
-              "  let step = step + 1",
-              "end",
-              ".endc"]
+    lines += ["  echo \"search_step $&trial $&decided\""]
+    lines += ["  " + line for line in search.narrow_lines()]
+    lines += ["end", ".endc"]
     return lines
 
 

@@ -212,6 +212,28 @@ def advance_lines(next_stop):
             f"let edge = start + {EDGE}"]
 
 
+def trial_lines():
+    """Control lines that pick a step's trial: the low end, the high end, then midpoints."""
+    return ["if step eq 0",
+            "  let trial = low",
+            "else",
+            "  if step eq 1",
+            "    let trial = high",
+            "  else",
+            "    let trial = (low + high)/2",
+            "  end",
+            "end"]
+
+
+def narrow_lines():
+    """Control lines that halve the bracket on a step's decision, from the third step on."""
+    return ["if step gt 1",
+            "  let high = decided*trial + (1 - decided)*high",
+            "  let low = (1 - decided)*trial + decided*low",
+            "end",
+            "let step = step + 1"]
+
+
 def run(folder, deck_text, name):
     """Run one deck in batch mode and return its log; any ngspice error stops the bench."""
     deck = folder / f"{name}.sp"

@@ -26,16 +26,8 @@ def search_block(label, flag, nodes, set_trial):
     lines = [f"let low = -{BRACKET}",
              f"let high = {BRACKET}",
              "let step = 0",
-             f"while step lt {STEPS + 2}",
-             "  if step eq 0",
-             "    let trial = low",
-             "  else",
-             "    if step eq 1",
-             "      let trial = high",
-             "    else",
-             "      let trial = (low + high)/2",
-             "    end",
-             "  end"]
+             f"while step lt {STEPS + 2}"]
+    lines += ["  " + line for line in search.trial_lines()]
     lines += ["  " + line for line in set_trial]
     lines += ["  let decisions = vector(4)",
               "  let conversion = 0",
@@ -47,13 +39,9 @@ def search_block(label, flag, nodes, set_trial):
               "    let conversion = conversion + 1",
               "  end",
               "  let decided = decisions[3]",
-              f"  echo \"{label}_step $&trial $&decided $&difference $&decisions\"",
-              "  if step gt 1",
-              "    let high = decided*trial + (1 - decided)*high",
-              "    let low = (1 - decided)*trial + decided*low",
-              "  end",
-              "  let step = step + 1",
-              "end"]
+              f"  echo \"{label}_step $&trial $&decided $&difference $&decisions\""]
+    lines += ["  " + line for line in search.narrow_lines()]
+    lines += ["end"]
     return lines
 
 

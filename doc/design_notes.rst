@@ -42,9 +42,9 @@ Threshold spread set by the second stage
       * - 3
         - tail 6 um, latch PMOS 4 um / 0.15 um, input NMOS 2 um / 0.2 um
         - 3.20 mV (0.105 units)
-        - kept, energy down 6 %, decision 0.87 ns at slow
+        - reverted, flags late at slow (below)
 
-   Attempt 3 gives a pooled sigma of 0.143 units on the mismatch bench (typical, 6 samples), so the threshold rows are still missed. A faster first stage (tail 3 um) raised the scratch sigma to 4.48 mV, because the gain comes from the integration time. Meeting the rows needs more first-stage gain before the latch fires, or a preamplifier, at a cost in decision time and energy that the present margins do not cover.
+   Attempt 3 gave |mean| + 3 sigma of 0.39, 0.44, 0.39 and 0.56 units for flags 0 to 3 on 30 samples (CI signoff run, typical), against 0.60, 0.55, 0.60 and 0.59 for the first cut, so the rows were still missed. It also slowed the decision for large inputs, and with CMP 0.24 ns behind CLK at slow the flags of 11 vectors were not latched by CLK rise + 0.9 ns (macro bench, slow, 245 of 256 flags). The first-cut second stage was restored. A faster first stage (tail 3 um) raised the scratch sigma to 4.48 mV, because the gain comes from the integration time. Meeting the rows needs more first-stage gain before the latch fires, or a preamplifier, within the pin timing at slow.
 
 Decision memory from the SR latch
    At a fixed input 0.007 units from the threshold, consecutive decisions alternated (trip bench, typical). The input capacitance of a NOR pin depends on the state of the gate's other input, so the latch loads the comparator outputs unequally after each decision and moves the next threshold by about 0.11 mV either way (scratch, typical). A spare NOR on each output balanced the load and cut the effect by 75 %, but raised the decision time at slow to 0.96 to 1.0 ns, so it was reverted. The effect is 0.004 units and stays open.

@@ -14,13 +14,13 @@ XP1 FP CMP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XP2 FN CMP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xp1
 
 * second stage
-XT2 TOP CMPB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ half the first cut's width, to limit the current through xr1 and xr2 before they release
-XL1 OUTP OUTN TOP VDD sg13_lv_pmos w=4u l=0.15u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ narrower and 0.15 um long, so the outputs leave xr1 and xr2 later and this pair adds less offset
-XL2 OUTN OUTP TOP VDD sg13_lv_pmos w=4u l=0.15u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xl1
+XT2 TOP CMPB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ keeps top near vdd while the latch regenerates
+XL1 OUTP OUTN TOP VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ pmos pair carries most of the regeneration at mid-rail
+XL2 OUTN OUTP TOP VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ as xl1
 XL3 OUTP OUTN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ wider nmos loaded the outputs and slowed slow_cold
 XL4 OUTN OUTP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xl3
-XR1 OUTP FP VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 0.2 um length halves this pair's offset, the largest term at 0.13 um
-XR2 OUTN FN VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xr1
+XR1 OUTP FP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds outp low in reset against the pmos pair
+XR2 OUTN FN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xr1
 
 * kick-back neutralization
 * The input pair takes its channel charge from the nodes over the first few hundred ps of the
