@@ -113,7 +113,7 @@ The first cut drew 1.215 mW at typical against the 0.8 mW limit (macro bench, ty
      - 4.50 pJ
      - 0.891 mW, 256 flags
 
-Attempt 2 alone raised the band switch's R_on at slow_cold to 517 ohm (switch bench), because the extra gate on BV lowered its boost from 1.674 V to 1.630 V at typical, and attempt 3 brought it back to 435 ohm. A 19 um RSTH kick capacitor saved a further 0.1 pJ but reached only 1.59 V at slow_cold, where the reset time constant became 0.245 ns against 0.2 ns, so 24 um was kept. With the 0.2 ns common-mode reset time constant the RSTH line cannot cost much less than 1 pJ, so the remaining 0.45 pJ must come from the core and phase_gen. The power row stays open.
+Attempt 2 alone raised the band switch's R_on at slow_cold to 517 ohm (switch bench), because the extra gate on BV lowered its boost from 1.674 V to 1.630 V at typical, and attempt 3 brought it back to 435 ohm. A 19 um RSTH kick capacitor saved a further 0.1 pJ but reached only 1.59 V at slow_cold, where the reset time constant became 0.245 ns against 0.2 ns, so 24 um was kept. Attempts 1 to 3 ran with the second-stage sizing that was later reverted (see Core). With the first-cut comparator restored, the same front end gives 0.904 mW (scratch copy of the macro deck with every vector, typical). A fourth attempt let one decode in test_mux drive both the BV and BC boosters, whose windows are complementary, cut the delay cells in the booster paths from five to three and retuned the kick capacitors. It gave 0.883 mW and lowered R_on at slow_cold to 348 ohm, but the break-before-make gap at T/2 at fast fell from 101 ps to 27 ps, so it was not carried into the design. With the 0.2 ns common-mode reset time constant the RSTH line cannot cost much less than 1 pJ, and the booster and select logic has little more to give, so the remaining 0.45 pJ must come from the core (1.6 pJ against 1.3 pJ budgeted) and phase_gen (0.66 pJ against 0.6 pJ). The power row stays open.
 
 Reset line overlapping the band switch
    RSTH fell about 0.25 ns after RST and took about 0.5 ns, so it still conducted when the bands returned to VIN at T/2 + 0.2 ns and part of the band step was lost (droop bench waveform, slow). With one booster sized to the line, RSTH is below 0.8 V 88 to 152 ps before the VCM gates open (scratch macro, every corner).
