@@ -117,3 +117,6 @@ Attempt 2 alone raised the band switch's R_on at slow_cold to 517 ohm (switch be
 
 Reset line overlapping the band switch
    RSTH fell about 0.25 ns after RST and took about 0.5 ns, so it still conducted when the bands returned to VIN at T/2 + 0.2 ns and part of the band step was lost (droop bench waveform, slow). With one booster sized to the line, RSTH is below 0.8 V 88 to 152 ps before the VCM gates open (scratch macro, every corner).
+
+Test-mode kick-back row lost after the power changes
+   The kick-back bench gave k_test = 0.0017 in the first cut and 0.0030 after the power attempts (CI signoff run, typical), against a budget of 0.0025, while k_normal stayed at 0.0017. Three changes of the neutralization (inverter PMOS 1.3 um and 1.4 um, capacitor 4.2 um square) moved k_test by less than 0.0001 (kick-back bench, typical), so the extra 0.01 units of test-mode threshold on flag 1 does not come from the comparator's charge step. The power attempts changed how the test line is held and how fast RSTH falls, and the test line sits 15 to 25 mV below VCM when the nodes float (scratch macro, typical), which is of the size seen. The row stays open until the test line's level at the float is measured and fixed.

@@ -12,7 +12,32 @@ Nensign is a charge-domain material-labeling macro for IHP SG13G2. Each clock it
  VRST --------------------------------------------------------------------> reset_switch x8) --> FLAG0..3
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (blocks as transistors, estimated wire loads, the matrix with estimated parasitics), from the CI run of `signoff run signoff/nensign.toml` on 2026-12-23 unless the row says otherwise. No block is drawn yet, so no figure is from an extracted layout.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| function_typical, flags correct at 200 MS/s | at least 256 | 256 | typical | met |
+| function_corners, flags correct at 200 MS/s | at least 256 | 256 at every corner | typical, slow, slow_cold, fast | met on the schematic |
+| decision_time, CMP to latched flag with 2 mV | at most 0.9 ns | 0.724 ns (worst, dcm = -0.2 V) | slow | met on the schematic |
+| threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 0.55, 0.67, 0.59, 0.82 | typical | missed, pending |
+| test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.01 (flag 1) | typical | met |
+| test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 0.9998 to 1.0001 | typical | met |
+| power, VDD at 200 MS/s | at most 0.8 mW | 0.904 mW | typical | missed, pending |
+| input_charge, from the eight VIN pins | reported | 0.443 pC a conversion | typical | reported |
+| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 249 at slow, 256 elsewhere | every corner | missed at slow |
+| threshold stretch rows | +/- 0.15 units | as above | typical | missed |
+| switch_ron, band switch R_on from 0.2 to 1.0 V (review R1) | at most 500 ohm | 435 ohm | slow_cold | met |
+| switch_residual, band residual after a full-scale vector (review R1) | reported | 0.052 units | slow_cold | reported |
+| kickback_normal, k per unit of weight imbalance (review R2) | +/- 0.0025 | 0.0017 | typical | met |
+| kickback_test (review R2) | +/- 0.0025 | 0.0030 | typical | missed, pending (0.0017 in the first cut) |
+| float_droop, differential droop over 2.5 ns (review R3) | +/- 0.3 mV | 0.0009 mV | slow | met |
+| model_agreement, controller_bench, controller_reset, flow_slack, flow_routed | | not built yet | | pending |
+
+The planted fault (P and N swapped at the comparator of flag 2) is caught by decision_time, which reads 2.5 ns at every corner with it. A conversion of the whole macro takes about 5.5 s of one core at typical (372 s for the 67 conversions of the macro bench, with eight runs sharing eight cores), and the CI run took 1156 s of wall time on eight cores. The open rows, with their best figures and reasons, are listed in signoff/pending, and the design failures met so far are described in doc/design_notes.rst. The plots in doc/ are made by doc/plots.py from that run.
+
+![decision time](doc/decision_time.png) ![threshold spread](doc/threshold_spread.png)
 
 ## Pins
 
