@@ -14,4 +14,10 @@ def root():
     return ROOT
 
 
-requires_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.fixture
+def ngspice_present():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the bench measurements cannot be checked")
+
+
+requires_ngspice = pytest.mark.usefixtures("ngspice_present")

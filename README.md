@@ -30,12 +30,13 @@ Every figure below comes from the schematic (blocks as transistors, estimated wi
 | threshold stretch rows | +/- 0.15 units | as above | typical | missed |
 | switch_ron, band switch R_on from 0.2 to 1.0 V (review R1) | at most 500 ohm | 435 ohm | slow_cold | met |
 | switch_residual, band residual after a full-scale vector (review R1) | reported | 0.052 units | slow_cold | reported |
+| t_line_mv, test line off VCM during evaluation, normal mode, 0.4 V on every band | printed by the switch bench | 32.9 mV (spike at the start of evaluation) | slow_cold | printed, no row |
 | kickback_normal, k per unit of weight imbalance (review R2) | +/- 0.0025 | 0.0017 | typical | met |
 | kickback_test (review R2) | +/- 0.0025 | 0.0030 | typical | missed, pending (0.0017 in the first cut) |
 | float_droop, differential droop over 2.5 ns (review R3) | +/- 0.3 mV | 0.0009 mV | slow | met |
 | model_agreement, controller_bench, controller_reset, flow_slack, flow_routed | | not built yet | | pending |
 
-The planted fault (P and N swapped at the comparator of flag 2) is caught by decision_time, which reads 2.5 ns at every corner with it. A conversion of the whole macro takes about 5.5 s of one core at typical (372 s for the 67 conversions of the macro bench, with eight runs sharing eight cores), and the CI run took 1156 s of wall time on eight cores. The open rows, with their best figures and reasons, are listed in signoff/pending, and the design failures met so far are described in doc/design_notes.rst. The plots in doc/ are made by doc/plots.py from that run.
+The planted fault (P and N swapped at the comparator of flag 2) is caught by decision_time, which reads 2.5 ns at every corner with it. A conversion of the whole macro takes about 5.5 s of one core at typical (372 s for the 67 conversions of the macro bench, with eight runs sharing eight cores), and a whole CI run takes about 1200 s of wall time on eight cores (1222 s on 2026-12-23). The open rows, with their best figures and reasons, are listed in signoff/pending, and the design failures met so far are described in doc/design_notes.rst. The plots in doc/ are made by doc/plots.py from that run.
 
 ![decision time](doc/decision_time.png) ![threshold spread](doc/threshold_spread.png)
 
