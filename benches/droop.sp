@@ -303,5 +303,6 @@ let n_level_mv = (n_start - vrst_level)*1e3
 echo "droop_diff_mv = $&droop_diff_mv"
 echo "p_level_mv = $&p_level_mv"
 echo "n_level_mv = $&n_level_mv"
+echo "rsth_max_v = $&rsth_low"
 .endc
 .end
