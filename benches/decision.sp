@@ -1,12 +1,13 @@
 Decision time of the core with 2 mV between paired nodes
 
 .param tper=5n dcm=0 vcm=0.6 vrst=0.85
-.param gain={25/(16*0.75)} offset=0
+.param gain={25/(16*0.75)} offset=0 skew=0
 
 .include ../spice/core.spice
 .include ../spice/comparator.spice
 .include ../spice/sr_latch.spice
 .include ../spice/reset_switch.spice
+.include ../spice/equalizer.spice
 .include ../spice/phase_gen.spice
 .include ../spice/gate_boost.spice
 
@@ -23,14 +24,14 @@ Rvrst vrst_source vrst 20
 * they float. The first rise is still at one period.
 Vclk clk_source 0 PULSE({vdd} 0 {tper/2-50p} 100p 100p {tper/2-100p} {tper})
 Rclk clk_source clk 500
-xphase clk cmp cmpb rst eval vcmp vdd 0 phase_gen
+xphase clk done cmp cmpb rst eval vcmp vdd 0 phase_gen
 * the reset line driver as the macro has it
-xboostr rst rsth vdd 0 gate_boost kick=24u pre=20u pass=15u pull=8u
+xboostr rst rsth vdd 0 gate_boost kick=18.5u pre=12u pass=9u pull=5u
 XWRSTH rsth 0 cparasitic c=10f
 XWCMP cmp 0 cparasitic c=20f
 XWCMPB cmpb 0 cparasitic c=20f
 
-xcore p0 n0 p1 n1 p2 n2 p3 n3 vrst cmp cmpb rsth flag0 flag1 flag2 flag3 vddcore 0 core
+xcore p0 n0 p1 n1 p2 n2 p3 n3 vrst cmp cmpb rsth flag0 flag1 flag2 flag3 done vddcore 0 core
 Cflag0 flag0 0 20f
 Cflag1 flag1 0 20f
 Cflag2 flag2 0 20f
@@ -42,21 +43,21 @@ Cflag3 flag3 0 20f
 * down about 0.7 ns after RST at slow, and a band step while the switches still conduct is partly
 * lost, which would spoil the 2 mV. The sign alternates every conversion, so every flag must
 * toggle at every decision, and flags 1 and 3 run opposite to flags 0 and 2.
-Vbp0 bp0_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.3n} {vcm})
+Vbp0 bp0_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {6*tper+1.3n} {vcm})
 Rbp0 bp0_source bp0 500
-Vbn0 bn0_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.3n} {vcm})
+Vbn0 bn0_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {6*tper+1.3n} {vcm})
 Rbn0 bn0_source bn0 500
-Vbp1 bp1_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.3n} {vcm})
+Vbp1 bp1_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {6*tper+1.3n} {vcm})
 Rbp1 bp1_source bp1 500
-Vbn1 bn1_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.3n} {vcm})
+Vbn1 bn1_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {6*tper+1.3n} {vcm})
 Rbn1 bn1_source bn1 500
-Vbp2 bp2_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.3n} {vcm})
+Vbp2 bp2_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {6*tper+1.3n} {vcm})
 Rbp2 bp2_source bp2 500
-Vbn2 bn2_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.3n} {vcm})
+Vbn2 bn2_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {6*tper+1.3n} {vcm})
 Rbn2 bn2_source bn2 500
-Vbp3 bp3_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.3n} {vcm})
+Vbp3 bp3_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {6*tper+1.3n} {vcm})
 Rbp3 bp3_source bp3 500
-Vbn3 bn3_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.3n} {vcm})
+Vbn3 bn3_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {6*tper+1.3n} {vcm})
 Rbn3 bn3_source bn3 500
 
 * node loads
@@ -299,10 +300,14 @@ Bwrong2 wrong2 0 V = 0.5 + 0.5*tanh(60*v(expect2)*({vdd}/2 - v(flag2)))
 Vexpect3 expect3 0 PWL(0 1 {1*tper-0.3n} 1 {1*tper-0.29n} -1 {2*tper-0.3n} -1 {2*tper-0.29n} 1 {3*tper-0.3n} 1 {3*tper-0.29n} -1 {4*tper-0.3n} -1 {4*tper-0.29n} 1 {5*tper-0.3n} 1 {5*tper-0.29n} -1 {6*tper-0.3n} -1 {6*tper-0.29n} 1)
 Bwrong3 wrong3 0 V = 0.5 + 0.5*tanh(60*v(expect3)*({vdd}/2 - v(flag3)))
 
+* done indicator, 1 until done is asserted; integrated up to the fall of CMP it gives the time
+* to done, or the whole hold when the time-out ended it
+Bnotdone notdone 0 V = 0.5 - 0.5*tanh(60*(v(done) - {vdd}/2))
+
 Vperiod period_node 0 {tper}
 
 .control
-save v(cmp) v(flag0) v(flag1) v(flag2) v(flag3) v(wrong0) v(wrong1) v(wrong2) v(wrong3)
+save v(clk) v(cmp) v(notdone) v(xphase.expire) v(flag0) v(flag1) v(flag2) v(flag3) v(wrong0) v(wrong1) v(wrong2) v(wrong3)
 save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) i(vddcore)
 let period = @vperiod[dc]
 let supply = @vdd[dc]
@@ -310,30 +315,66 @@ let vrst_level = @vvrst[dc]
 let common = @vdcm_probe[dc]
 
 * calibration
-* A short run finds the attenuation and the reset offset of flag 0, and the band drive is
-* scaled so that the nodes sit at VRST + dcm with exactly 2 mV between them.
-let tstop = 3*period + 1n
-tran 10p $&tstop
-meas tran cal_edge when v(cmp)=$&supply/2 rise=3
-let probe = cal_edge - 0.1n
-meas tran cal_p find v(p0) at=$&probe
-meas tran cal_n find v(n0) at=$&probe
-let nominal = 25/(16*0.75)
-let scale = 2m/(cal_p - cal_n)
-let shift = (vrst_level + common/scale - (cal_p + cal_n)/2)*nominal*scale
-let newgain = nominal*scale
-alterparam gain = $&newgain
-alterparam offset = $&shift
-reset
+* Short runs find the attenuation and the difference that the reset leaves on flag 0, from two
+* conversions of opposite sign, and the band drive is scaled, skewed and shifted so that the
+* nodes sit at VRST + dcm with exactly 2 mV between them. The difference left by the reset
+* depends on the decisions before it, so the correction is made twice, the second time with
+* the flags already toggling as in the measured run. One conversion alone took that difference
+* for gain, and at slow_cold it flipped the sign of the drive.
+let gain_now = 25/(16*0.75)
+let offset_now = 0
+let skew_now = 0
+let target = vrst_level + common
+let pass = 0
+while pass < 2
+  let tstop = 4*period + 1n
+  tran 10p $&tstop
+  meas tran cal_edge when v(cmp)=$&supply/2 rise=3
+  let probe = cal_edge - 0.1n
+  meas tran cal_p find v(p0) at=$&probe
+  meas tran cal_n find v(n0) at=$&probe
+  meas tran cal_edge2 when v(cmp)=$&supply/2 rise=4
+  let probe2 = cal_edge2 - 0.1n
+  meas tran cal_p2 find v(p0) at=$&probe2
+  meas tran cal_n2 find v(n0) at=$&probe2
+  let swing = ((cal_p - cal_n) - (cal_p2 - cal_n2))/2
+  let left = ((cal_p - cal_n) + (cal_p2 - cal_n2))/2
+  let level = (cal_p + cal_n + cal_p2 + cal_n2)/4
+  let ratio = swing/(2m*gain_now)
+  let band_common = gain_now*common + offset_now + (target - level)/ratio
+  let skew_now = swing/2m*skew_now - left
+  let gain_now = gain_now*2m/swing
+  let offset_now = band_common - gain_now*common
+  alterparam gain = $&gain_now
+  alterparam offset = $&offset_now
+  alterparam skew = $&skew_now
+  reset
+  let pass = pass + 1
+end
 
 * measured run
+* delay_ns runs from CMP and clk_to_flag_ns from the CLK pin. hold_margin_ns is the time from
+* the last flag of a conversion crossing VDD/2 to the fall of CMP, and timeout_margin_ns is how
+* far the time-out expires behind done.
 let tstop = 7*period - 0.3n
 tran 10p $&tstop
 let worst = 0
+let worst_pin = 0
 let smallest = 1
+let hold_margin = period
+let timeout_margin = period
 let k = 3
 while k <= 6
   meas tran edge when v(cmp)=$&supply/2 rise=$&k
+  meas tran pin_edge when v(clk)=$&supply/2 rise=$&k
+  meas tran hold_end when v(cmp)=$&supply/2 fall=1 td=$&edge
+  meas tran waited integ v(notdone) from=$&edge to=$&hold_end
+  meas tran expire_at when v(xphase.expire)=$&supply/2 rise=1 td=$&edge
+  let done_at = edge + waited
+  if expire_at - done_at < timeout_margin
+    let timeout_margin = expire_at - done_at
+  end
+  let latest = 0
   let before = edge - 0.1n
   let start = edge - 0.02n
   let window_end = (k + 1)*period - 0.35n
@@ -353,10 +394,24 @@ while k <= 6
     if delay > worst
       let worst = delay
     end
+    if delay > latest
+      let latest = delay
+    end
+    meas tran late_pin integ v(wrong$f) from=$&pin_edge to=$&window_end
+    let delay_pin = late_pin
+    if pending < 0.5
+      let delay_pin = period/2
+    end
+    if delay_pin > worst_pin
+      let worst_pin = delay_pin
+    end
     let margin = sign*(1 - 2*($f - 2*floor($f/2)))*(vp - vn)
     if margin < smallest
       let smallest = margin
     end
+  end
+  if hold_end - edge - latest < hold_margin
+    let hold_margin = hold_end - edge - latest
   end
   let k = k + 1
 end
@@ -369,7 +424,13 @@ meas tran q_last find charge at=$&last
 let energy = supply*(q_last - q_first)/3*1e12
 let delay_ns = worst*1e9
 let vdiff_mv = smallest*1e3
+let clk_to_flag_ns = worst_pin*1e9
+let hold_margin_ns = hold_margin*1e9
+let timeout_margin_ns = timeout_margin*1e9
 echo "delay_ns = $&delay_ns"
+echo "clk_to_flag_ns = $&clk_to_flag_ns"
+echo "hold_margin_ns = $&hold_margin_ns"
+echo "timeout_margin_ns = $&timeout_margin_ns"
 echo "vdiff_mv = $&vdiff_mv"
 echo "core_energy_pj = $&energy"
 .endc

@@ -7,6 +7,7 @@ Float droop of a node pair at VRST + 0.19 V and VRST - 0.19 V
 .include ../spice/comparator.spice
 .include ../spice/sr_latch.spice
 .include ../spice/reset_switch.spice
+.include ../spice/equalizer.spice
 .include ../spice/gate_boost.spice
 
 * supplies and references
@@ -26,10 +27,10 @@ Rcmpb cmpb_source cmpb 500
 Vrst rst_source 0 PWL(0 0 0.5n 0 0.6n {vdd} 3n {vdd} 3.1n 0)
 Rrst rst_source rst 500
 * the reset line driver as the macro has it
-xboostr rst rsth vdd 0 gate_boost kick=24u pre=20u pass=15u pull=8u
+xboostr rst rsth vdd 0 gate_boost kick=18.5u pre=12u pass=9u pull=5u
 XWRSTH rsth 0 cparasitic c=10f
 
-xcore p0 n0 p1 n1 p2 n2 p3 n3 vrst cmp cmpb rsth flag0 flag1 flag2 flag3 vdd 0 core
+xcore p0 n0 p1 n1 p2 n2 p3 n3 vrst cmp cmpb rsth flag0 flag1 flag2 flag3 done vdd 0 core
 Cflag0 flag0 0 20f
 Cflag1 flag1 0 20f
 Cflag2 flag2 0 20f

@@ -44,8 +44,9 @@ Rtvt tvt_source tvt 500
 Vtest test_source 0 {mode*vdd}
 Rtest test_source test 500
 
-* CLK starts high so that the reset holds the nodes at the operating point; first rise at tclk
-Vclk clk_source 0 PULSE({vdd} 0 {tclk/2-50p} 100p 100p {tclk/2-100p} {tclk})
+* CLK starts low and the top plates start at VRST, as in the macro bench. A start in reset
+* failed its operating point at slow_cold, because the boosted reset line is not lifted at DC.
+Vclk clk_source 0 PULSE(0 {vdd} {tclk-50p} 100p 100p {tclk/2-100p} {tclk})
 Rclk clk_source clk 500
 
 xdut vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vcm vrst tvt test clk flag0 flag1 flag2 flag3 vdd 0 nensign

@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import search  # noqa: E402
 
-BRACKET = 0.64
-STEPS = 7
+BRACKET = 1.2
+STEPS = 8
 DISCARD = 2
 
 
@@ -33,7 +33,7 @@ def control(base, inverse, steps):
     lines += ["  " + line for line in search.advance_lines("stopat + period")]
     lines += ["  let decided = vector(4)"]
     lines += [f"  let decided[{flag}] = v(flag{flag})[now] gt supply/2" for flag in range(4)]
-    lines += ["  echo \"search_step $&trial $&decided\""]
+    lines += ["  " + search.record_line("mismatch", "search_step $&trial $&decided")]
     lines += ["  " + line for line in search.narrow_lines()]
     lines += ["end", ".endc"]
     return lines
@@ -62,9 +62,9 @@ def main():
         levels = search.VCM + base
         deck = search.circuit(paths, "Nensign threshold search, four flags together", band_levels=levels)
         deck += control(base, inverse, STEPS) + [".end"]
-        text = search.run(paths["folder"], "\n".join(deck) + "\n", "mismatch")
+        search.run(paths["folder"], "\n".join(deck) + "\n", "mismatch")
 
-        steps = search.records(text, "search_step", 8)
+        steps = search.records(search.record_text(paths["folder"], "mismatch"), "search_step", 8)
         low, high = search.bisect(steps[:, :4], steps[:, 4:], BRACKET, STEPS)
         middle = (low + high) / 2
         voltages = base + inverse @ middle

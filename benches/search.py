@@ -166,6 +166,25 @@ def circuit(paths, title, test=0.0, band_levels=None, tvt=VCM):
     return lines
 
 
+def macro_circuit(paths, top):
+    """The circuit part of the macro bench, on the top cell given, for decks of its own.
+
+    The deck's own supply level goes, because the header sets the corner's.
+    """
+    text = (ROOT / "benches" / "macro.sp").read_text()
+    head, found, _ = text.partition(".control")
+    if not found:
+        raise SearchError("the macro bench has no control block")
+    _, _, circuit = head.partition("\n")
+    circuit = re.sub(r"(?m)^\.param vdd\s*=.*$", "", circuit)
+    for old, new in ((".include ../spice/nensign.spice", f'.include "{top}"'),
+                     (".include macro_stimulus.inc", f'.include "{ROOT / "benches" / "macro_stimulus.inc"}"')):
+        if old not in circuit:
+            raise SearchError(f"the macro bench no longer has the line {old}")
+        circuit = circuit.replace(old, new)
+    return circuit
+
+
 def vector_lines(name, values):
     """Control lines that build a vector element by element.
 
@@ -234,10 +253,28 @@ def narrow_lines():
             "let step = step + 1"]
 
 
+def record_line(name, text):
+    """A control line that appends one record to the run's own record file.
+
+    ngspice prints its stop messages into the same stream as echo, at slow_cold inside a
+    record, so the searches never read their records from the log.
+    """
+    return f'echo "{text}" >> {name}.records'
+
+
+def record_text(folder, name):
+    """The record file written by run name; a run that wrote none has failed."""
+    path = Path(folder) / f"{name}.records"
+    if not path.is_file():
+        raise SearchError(f"the run wrote no record file {path}")
+    return path.read_text(errors="replace")
+
+
 def run(folder, deck_text, name):
     """Run one deck in batch mode and return its log; any ngspice error stops the bench."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    (folder / f"{name}.records").unlink(missing_ok=True)
     deck.write_text(deck_text)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)

@@ -3,6 +3,7 @@ band switch on-resistance and residual
 .include ../spice/test_mux.spice
 .include ../spice/gate_boost.spice
 .include ../spice/band_switch.spice
+.include ../spice/bootstrap_switch.spice
 .include ../spice/core.spice
 .include ../spice/comparator.spice
 .include ../spice/sr_latch.spice
@@ -28,18 +29,18 @@ vtvt tvt_src 0 0.6
 rtvt tvt_src TVT 500
 
 * front end
-xphase CLK CMP CMPB RST EVAL VCMP vdd 0 phase_gen
-xmux EVAL RST TEST TVT VCM T BC BT BV SV SVB ST SHB vdd 0 test_mux
-xboostv SV BV vdd 0 gate_boost kick=9.6u
+* no core here, so the time-out ends the hold
+xphase CLK 0 CMP CMPB RST EVAL VCMP vdd 0 phase_gen
+xmux EVAL RST TEST TVT VCM T BC BT SV SVN ST SHB vdd 0 test_mux
 xboostc VCMP BC vdd 0 gate_boost kick=8.5u
 xboostb SHB BB vdd 0 gate_boost kick=8u
 xboostt ST BT vdd 0 gate_boost kick=3.5u
 xboostr RST RSTH vdd 0 gate_boost kick=5u
-XCWBV BV 0 cparasitic c=25f
+XCWSV SV 0 cparasitic c=25f
+XCWSVN SVN 0 cparasitic c=25f
 XCWBC BC 0 cparasitic c=22f
 XCWBB BB 0 cparasitic c=20f
 XCWBT BT 0 cparasitic c=5f
-XCWSVB SVB 0 cparasitic c=20f
 XCWRSTH RSTH 0 cparasitic c=26f
 XCWCMP CMP 0 cparasitic c=60f
 XCWCMPB CMPB 0 cparasitic c=60f
@@ -49,13 +50,13 @@ XCWCMPB CMPB 0 cparasitic c=60f
 vin0 in0_src 0 pwl(0 0.2000 7.20n 0.2000 7.30n 0.2000 12.20n 0.2000 12.30n 0.2000 17.20n 0.2000 17.30n 0.2500 22.20n 0.2500 22.30n 0.3000 27.20n 0.3000 27.30n 0.3500 32.20n 0.3500 32.30n 0.4000 37.20n 0.4000 37.30n 0.4500 42.20n 0.4500 42.30n 0.5000 47.20n 0.5000 47.30n 0.5500 52.20n 0.5500 52.30n 0.6000 57.20n 0.6000 57.30n 0.6500 62.20n 0.6500 62.30n 0.7000 67.20n 0.7000 67.30n 0.7500 72.20n 0.7500 72.30n 0.8000 77.20n 0.8000 77.30n 0.8500 82.20n 0.8500 82.30n 0.9000 87.20n 0.9000 87.30n 0.9500 92.20n 0.9500 92.30n 1.0000)
 rin0 in0_src VIN0 500
 vforce force_src 0 pwl(0 0.2050 7.20n 0.2050 7.30n 0.2050 12.20n 0.2050 12.30n 0.2050 17.20n 0.2050 17.30n 0.2550 22.20n 0.2550 22.30n 0.3050 27.20n 0.3050 27.30n 0.3550 32.20n 0.3550 32.30n 0.4050 37.20n 0.4050 37.30n 0.4550 42.20n 0.4550 42.30n 0.5050 47.20n 0.5050 47.30n 0.5550 52.20n 0.5550 52.30n 0.6050 57.20n 0.6050 57.30n 0.6550 62.20n 0.6550 62.30n 0.7050 67.20n 0.7050 67.30n 0.7550 72.20n 0.7550 72.30n 0.8050 77.20n 0.8050 77.30n 0.8550 82.20n 0.8550 82.30n 0.9050 87.20n 0.9050 87.30n 0.9550 92.20n 0.9550 92.30n 1.0050)
-xband0 VIN0 VCMR B0 BV SVB BC BB vdd 0 band_switch
+xband0 VIN0 VCMR B0 SV SVN BC BB vdd 0 band_switch
 vsense force_src B0 0
 
 * band 1 measures the residual after full-scale steps, on 12 units and its parasitics
 vin1 in1_src 0 pwl(0 1.0000 7.20n 1.0000 7.30n 0.2000 12.20n 0.2000 12.30n 1.0000 17.20n 1.0000 17.30n 0.2000 22.20n 0.2000 22.30n 1.0000 27.20n 1.0000 27.30n 0.2000 32.20n 0.2000 32.30n 1.0000 37.20n 1.0000 37.30n 0.2000 42.20n 0.2000 42.30n 1.0000 47.20n 1.0000 47.30n 0.2000 52.20n 0.2000 52.30n 1.0000 57.20n 1.0000 57.30n 0.2000 62.20n 0.2000 62.30n 1.0000 67.20n 1.0000 67.30n 0.2000 72.20n 0.2000 72.30n 1.0000 77.20n 1.0000 77.30n 0.2000 82.20n 0.2000 82.30n 1.0000 87.20n 1.0000 87.30n 0.2000 92.20n 0.2000 92.30n 1.0000)
 rin1 in1_src VIN1 500
-xband1 VIN1 VCM B1 BV SVB BC BB vdd 0 band_switch
+xband1 VIN1 VCM B1 SV SVN BC BB vdd 0 band_switch
 .subckt band_load b node vcm
 XU1 node b cap_cmim w=3.5u l=3.5u
 XU2 node b cap_cmim w=3.5u l=3.5u
@@ -89,12 +90,12 @@ xload1 B1 P1 VCM band_load
 XRST1 VRST RSTH P1 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * the other bands are held at vcm with their real loads
-xband2 VCM VCM B2 BV SVB BC BB vdd 0 band_switch
-xband3 VCM VCM B3 BV SVB BC BB vdd 0 band_switch
-xband4 VCM VCM B4 BV SVB BC BB vdd 0 band_switch
-xband5 VCM VCM B5 BV SVB BC BB vdd 0 band_switch
-xband6 VCM VCM B6 BV SVB BC BB vdd 0 band_switch
-xband7 VCM VCM B7 BV SVB BC BB vdd 0 band_switch
+xband2 VCM VCM B2 SV SVN BC BB vdd 0 band_switch
+xband3 VCM VCM B3 SV SVN BC BB vdd 0 band_switch
+xband4 VCM VCM B4 SV SVN BC BB vdd 0 band_switch
+xband5 VCM VCM B5 SV SVN BC BB vdd 0 band_switch
+xband6 VCM VCM B6 SV SVN BC BB vdd 0 band_switch
+xband7 VCM VCM B7 SV SVN BC BB vdd 0 band_switch
 xload2 B2 P2 VCM band_load
 xload3 B3 P3 VCM band_load
 xload4 B4 P4 VCM band_load

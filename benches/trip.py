@@ -39,7 +39,7 @@ def search_block(label, flag, nodes, set_trial):
               "    let conversion = conversion + 1",
               "  end",
               "  let decided = decisions[3]",
-              f"  echo \"{label}_step $&trial $&decided $&difference $&decisions\""]
+              "  " + search.record_line("trip", f"{label}_step $&trial $&decided $&difference $&decisions")]
     lines += ["  " + line for line in search.narrow_lines()]
     lines += ["end"]
     return lines
@@ -106,7 +106,8 @@ def main():
         levels[band] = search.VCM - lift / weight
         deck = search.circuit(paths, f"Nensign trip point of flag {flag}", band_levels=levels)
         deck += control(flag, band, weight, base, nodes) + [".end"]
-        text = search.run(paths["folder"], "\n".join(deck) + "\n", "trip")
+        search.run(paths["folder"], "\n".join(deck) + "\n", "trip")
+        text = search.record_text(paths["folder"], "trip")
 
         results = {}
         for mode in ("normal", "test"):

@@ -1,8 +1,7 @@
-.subckt band_switch VIN VCM B BV SVB BC BB VDD VSS
+.subckt band_switch VIN VCM B SV SVN BC BB VDD VSS
 
 * input gate
-XMN VIN BV B VSS sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ under 500 ohm with the pmos at slow_cold, lower half of the range
-XMP VIN SVB B VDD sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ carries 0.7 to 1.0 v where the boosted nmos runs out of overdrive
+xin VIN B SV SVN VDD VSS bootstrap_switch sw=5u $ about 320 ohm from 0.2 to 1.0 v at slow_cold
 
 * reference gates
 * the second gate holds the band on vcm through the evaluation phase in test mode, because one

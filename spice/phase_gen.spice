@@ -1,28 +1,41 @@
-.subckt phase_gen CLK CMP CMPB RST EVAL VCMP VDD VSS
+.subckt phase_gen CLK DONE CMP CMPB RST EVAL VCMP VDD VSS
+
+* comparator clocks
+* The pin drives the nands directly, so that cmp follows clk by two gates. Two nands in
+* parallel drive the inv_8, and cmpb has a nand and a buf_8 of its own for its heavier line,
+* which keeps it about 75 ps behind cmp at slow.
+x10 cmpn CLK holdb VDD VSS sg13g2_nand2_2
+x11 cmpn CLK holdb VDD VSS sg13g2_nand2_2
+x12 CMP cmpn VDD VSS sg13g2_inv_8
+x13 cmpbn CLK holdb VDD VSS sg13g2_nand2_2
+x14 CMPB cmpbn VDD VSS sg13g2_buf_8
 
 * clock input
 x1 clkb CLK VDD VSS sg13g2_inv_1
 x2 clk clkb VDD VSS sg13g2_inv_2
 
-* hold delay
-* two delay cells keep t_hold at least 0.6 ns at fast. the spread of the delay cells then gives
-* about 1.4 ns at slow, so 1.1 ns at slow cannot be met as well
-x3 hold1 clk VDD VSS sg13g2_dlygate4sd3_1
-x4 hold hold1 VDD VSS sg13g2_dlygate4sd3_1
+* hold cell
+* Set by the core's done or by the time-out, and cleared only once lategap has fallen after
+* T/2, so that cmp cannot rise again while the nodes are reset.
+x15 holdb DONE expire hold VDD VSS sg13g2_nor3_2
+x16 hold clear holdb VDD VSS sg13g2_nor2_1
+x17 clear clk lategap VDD VSS sg13g2_nor2_1
+
+* time-out
+* Ends the hold of a comparator that does not resolve. The third cell keeps it about 0.2 ns
+* behind done at slow_cold, where the chain is fastest against a 2 mV decision.
+x3 wait1 clk VDD VSS sg13g2_dlygate4sd3_1
+x4 wait2 wait1 VDD VSS sg13g2_dlygate4sd3_1
+x5 wait3 wait2 VDD VSS sg13g2_dlygate4sd1_1
+x6 expire clk wait3 VDD VSS sg13g2_and2_1
 
 * break-before-make gaps
-x6 late clk VDD VSS sg13g2_dlygate4sd2_1
-x7 lategap late VDD VSS sg13g2_dlygate4sd1_1
-x8 holdgap hold VDD VSS sg13g2_dlygate4sd1_1
-
-* comparator clock
-x9 holdb hold VDD VSS sg13g2_inv_1
-x10 cmpn clk holdb VDD VSS sg13g2_nand2_2
-x11 CMP cmpn VDD VSS sg13g2_inv_4
-x12 CMPB cmpn VDD VSS sg13g2_buf_4
+x7 late clk VDD VSS sg13g2_dlygate4sd2_1
+x8 lategap late VDD VSS sg13g2_dlygate4sd1_1
+x9 holdgap hold VDD VSS sg13g2_dlygate4sd1_1
 
 * reset, evaluation and reference phases
-x13 RST clk hold VDD VSS sg13g2_and2_1
-x14 EVAL hold lategap VDD VSS sg13g2_nand2_1
-x15 VCMP holdgap late VDD VSS sg13g2_and2_1
+x18 RST holdb clkb VDD VSS sg13g2_nor2_2
+x19 EVAL hold lategap VDD VSS sg13g2_nand2_1
+x20 VCMP holdgap late VDD VSS sg13g2_and2_1
 .ends phase_gen

@@ -127,7 +127,7 @@ def test_mismatch_low_base(tmp_path, root):
 
 
 def test_mismatch_outside_bracket(tmp_path, root):
-    code, figures, error = command(tmp_path, root, "mismatch.py", behavioural_top(offsets=(0, 0, GAIN * 0.7, 0)))
+    code, figures, error = command(tmp_path, root, "mismatch.py", behavioural_top(offsets=(0, 0, GAIN * 1.3, 0)))
     assert code != 0
     assert not figures
     assert "flag 2" in error and "outside" in error

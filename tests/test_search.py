@@ -164,3 +164,11 @@ def test_matrix_nodes(tmp_path):
 def test_vector_lines_negative_values():
     lines = search.vector_lines("base", [0.1, -0.2])
     assert lines == ["let base = vector(2)", "let base[0] = 0.100000000", "let base[1] = -0.200000000"]
+
+
+def test_record_file(tmp_path):
+    with pytest.raises(search.SearchError, match="no record file"):
+        search.record_text(tmp_path, "trip")
+    (tmp_path / "trip.records").write_text("normal_step 0.1 1\n")
+    assert search.record_text(tmp_path, "trip") == "normal_step 0.1 1\n"
+    assert search.record_line("trip", "normal_step $&trial") == 'echo "normal_step $&trial" >> trip.records'

@@ -1,0 +1,379 @@
+Time-out of the hold with one flag's nodes exactly equal
+
+.param tper=5n dcm=0 vcm=0.6 vrst=0.85
+.param gain={25/(16*0.75)} offset=0
+
+.include ../spice/core.spice
+.include ../spice/comparator.spice
+.include ../spice/sr_latch.spice
+.include ../spice/reset_switch.spice
+.include ../spice/equalizer.spice
+.include ../spice/phase_gen.spice
+.include ../spice/gate_boost.spice
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vddcore vddcore 0 {vdd}
+Vvcm vcm_source 0 {vcm}
+Rvcm vcm_source vcm 20
+Vvrst vrst_source 0 {vrst}
+Rvrst vrst_source vrst 20
+
+* clock, phases and the boosted reset line
+* CLK starts high, so RST holds the nodes at VRST at the operating point, which fails while
+* they float. The first rise is still at one period.
+Vclk clk_source 0 PULSE({vdd} 0 {tper/2-50p} 100p 100p {tper/2-100p} {tper})
+Rclk clk_source clk 500
+xphase clk done cmp cmpb rst eval vcmp vdd 0 phase_gen
+* the reset line driver as the macro has it
+xboostr rst rsth vdd 0 gate_boost kick=18.5u pre=12u pass=9u pull=5u
+XWRSTH rsth 0 cparasitic c=10f
+XWCMP cmp 0 cparasitic c=20f
+XWCMPB cmpb 0 cparasitic c=20f
+
+xcore p0 p0 p1 n1 p2 n2 p3 n3 vrst cmp cmpb rsth flag0 flag1 flag2 flag3 done vddcore 0 core
+Cflag0 flag0 0 20f
+Cflag1 flag1 0 20f
+Cflag2 flag2 0 20f
+Cflag3 flag3 0 20f
+
+* band lines
+* Both inputs of comparator 0 are one node, which carries the units of both, so that it has
+* nothing to decide and only the time-out can end the hold. The other flags see 2 mV.
+* Conversion k is decided at CLK rise k. Its band levels are applied from T/2 + 1 ns after the
+* previous rise until 1.2 ns after its own, and the lines sit on VCM in between. RSTH is
+* down about 0.7 ns after RST at slow, and a band step while the switches still conduct is partly
+* lost, which would spoil the 2 mV. The sign alternates every conversion, so every flag must
+* toggle at every decision, and flags 1 and 3 run opposite to flags 0 and 2.
+Vb0 b0_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm)+offset} {1*tper+1.2n} {vcm+gain*(dcm)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm)+offset} {2*tper+1.2n} {vcm+gain*(dcm)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm)+offset} {3*tper+1.2n} {vcm+gain*(dcm)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm)+offset} {4*tper+1.2n} {vcm+gain*(dcm)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm)+offset} {5*tper+1.2n} {vcm+gain*(dcm)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm)+offset} {6*tper+1.2n} {vcm+gain*(dcm)+offset} {6*tper+1.3n} {vcm})
+Rbp0 b0_source bp0 500
+Rbn0 b0_source bn0 500
+Vbp1 bp1_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.3n} {vcm})
+Rbp1 bp1_source bp1 500
+Vbn1 bn1_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.3n} {vcm})
+Rbn1 bn1_source bn1 500
+Vbp2 bp2_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.3n} {vcm})
+Rbp2 bp2_source bp2 500
+Vbn2 bn2_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.3n} {vcm})
+Rbn2 bn2_source bn2 500
+Vbp3 bp3_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {6*tper+1.3n} {vcm})
+Rbp3 bp3_source bp3 500
+Vbn3 bn3_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m)+offset} {6*tper+1.3n} {vcm})
+Rbn3 bn3_source bn3 500
+
+* node loads
+* 16 units on the node's own band line and 9 on VCM, as a node with a heavy weight and its
+* test unit and dummies; wire loads as the matrix estimates them
+XUp0_0 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_1 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_2 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_3 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_4 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_5 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_6 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_7 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_8 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_9 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_10 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_11 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_12 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_13 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_14 p0 bp0 cap_cmim w=3.5u l=3.5u
+XUp0_15 p0 bp0 cap_cmim w=3.5u l=3.5u
+XDp0_0 p0 vcm cap_cmim w=3.5u l=3.5u
+XDp0_1 p0 vcm cap_cmim w=3.5u l=3.5u
+XDp0_2 p0 vcm cap_cmim w=3.5u l=3.5u
+XDp0_3 p0 vcm cap_cmim w=3.5u l=3.5u
+XDp0_4 p0 vcm cap_cmim w=3.5u l=3.5u
+XDp0_5 p0 vcm cap_cmim w=3.5u l=3.5u
+XDp0_6 p0 vcm cap_cmim w=3.5u l=3.5u
+XDp0_7 p0 vcm cap_cmim w=3.5u l=3.5u
+XDp0_8 p0 vcm cap_cmim w=3.5u l=3.5u
+XWp0 p0 0 cparasitic c=15f
+XWBp0 bp0 0 cparasitic c=25f
+XUn0_0 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_1 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_2 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_3 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_4 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_5 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_6 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_7 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_8 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_9 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_10 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_11 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_12 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_13 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_14 p0 bn0 cap_cmim w=3.5u l=3.5u
+XUn0_15 p0 bn0 cap_cmim w=3.5u l=3.5u
+XDn0_0 p0 vcm cap_cmim w=3.5u l=3.5u
+XDn0_1 p0 vcm cap_cmim w=3.5u l=3.5u
+XDn0_2 p0 vcm cap_cmim w=3.5u l=3.5u
+XDn0_3 p0 vcm cap_cmim w=3.5u l=3.5u
+XDn0_4 p0 vcm cap_cmim w=3.5u l=3.5u
+XDn0_5 p0 vcm cap_cmim w=3.5u l=3.5u
+XDn0_6 p0 vcm cap_cmim w=3.5u l=3.5u
+XDn0_7 p0 vcm cap_cmim w=3.5u l=3.5u
+XDn0_8 p0 vcm cap_cmim w=3.5u l=3.5u
+XWn0 p0 0 cparasitic c=15f
+XWBn0 bn0 0 cparasitic c=25f
+XUp1_0 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_1 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_2 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_3 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_4 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_5 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_6 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_7 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_8 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_9 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_10 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_11 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_12 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_13 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_14 p1 bp1 cap_cmim w=3.5u l=3.5u
+XUp1_15 p1 bp1 cap_cmim w=3.5u l=3.5u
+XDp1_0 p1 vcm cap_cmim w=3.5u l=3.5u
+XDp1_1 p1 vcm cap_cmim w=3.5u l=3.5u
+XDp1_2 p1 vcm cap_cmim w=3.5u l=3.5u
+XDp1_3 p1 vcm cap_cmim w=3.5u l=3.5u
+XDp1_4 p1 vcm cap_cmim w=3.5u l=3.5u
+XDp1_5 p1 vcm cap_cmim w=3.5u l=3.5u
+XDp1_6 p1 vcm cap_cmim w=3.5u l=3.5u
+XDp1_7 p1 vcm cap_cmim w=3.5u l=3.5u
+XDp1_8 p1 vcm cap_cmim w=3.5u l=3.5u
+XWp1 p1 0 cparasitic c=15f
+XWBp1 bp1 0 cparasitic c=25f
+XUn1_0 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_1 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_2 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_3 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_4 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_5 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_6 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_7 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_8 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_9 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_10 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_11 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_12 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_13 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_14 n1 bn1 cap_cmim w=3.5u l=3.5u
+XUn1_15 n1 bn1 cap_cmim w=3.5u l=3.5u
+XDn1_0 n1 vcm cap_cmim w=3.5u l=3.5u
+XDn1_1 n1 vcm cap_cmim w=3.5u l=3.5u
+XDn1_2 n1 vcm cap_cmim w=3.5u l=3.5u
+XDn1_3 n1 vcm cap_cmim w=3.5u l=3.5u
+XDn1_4 n1 vcm cap_cmim w=3.5u l=3.5u
+XDn1_5 n1 vcm cap_cmim w=3.5u l=3.5u
+XDn1_6 n1 vcm cap_cmim w=3.5u l=3.5u
+XDn1_7 n1 vcm cap_cmim w=3.5u l=3.5u
+XDn1_8 n1 vcm cap_cmim w=3.5u l=3.5u
+XWn1 n1 0 cparasitic c=15f
+XWBn1 bn1 0 cparasitic c=25f
+XUp2_0 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_1 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_2 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_3 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_4 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_5 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_6 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_7 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_8 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_9 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_10 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_11 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_12 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_13 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_14 p2 bp2 cap_cmim w=3.5u l=3.5u
+XUp2_15 p2 bp2 cap_cmim w=3.5u l=3.5u
+XDp2_0 p2 vcm cap_cmim w=3.5u l=3.5u
+XDp2_1 p2 vcm cap_cmim w=3.5u l=3.5u
+XDp2_2 p2 vcm cap_cmim w=3.5u l=3.5u
+XDp2_3 p2 vcm cap_cmim w=3.5u l=3.5u
+XDp2_4 p2 vcm cap_cmim w=3.5u l=3.5u
+XDp2_5 p2 vcm cap_cmim w=3.5u l=3.5u
+XDp2_6 p2 vcm cap_cmim w=3.5u l=3.5u
+XDp2_7 p2 vcm cap_cmim w=3.5u l=3.5u
+XDp2_8 p2 vcm cap_cmim w=3.5u l=3.5u
+XWp2 p2 0 cparasitic c=15f
+XWBp2 bp2 0 cparasitic c=25f
+XUn2_0 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_1 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_2 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_3 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_4 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_5 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_6 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_7 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_8 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_9 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_10 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_11 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_12 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_13 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_14 n2 bn2 cap_cmim w=3.5u l=3.5u
+XUn2_15 n2 bn2 cap_cmim w=3.5u l=3.5u
+XDn2_0 n2 vcm cap_cmim w=3.5u l=3.5u
+XDn2_1 n2 vcm cap_cmim w=3.5u l=3.5u
+XDn2_2 n2 vcm cap_cmim w=3.5u l=3.5u
+XDn2_3 n2 vcm cap_cmim w=3.5u l=3.5u
+XDn2_4 n2 vcm cap_cmim w=3.5u l=3.5u
+XDn2_5 n2 vcm cap_cmim w=3.5u l=3.5u
+XDn2_6 n2 vcm cap_cmim w=3.5u l=3.5u
+XDn2_7 n2 vcm cap_cmim w=3.5u l=3.5u
+XDn2_8 n2 vcm cap_cmim w=3.5u l=3.5u
+XWn2 n2 0 cparasitic c=15f
+XWBn2 bn2 0 cparasitic c=25f
+XUp3_0 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_1 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_2 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_3 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_4 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_5 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_6 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_7 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_8 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_9 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_10 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_11 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_12 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_13 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_14 p3 bp3 cap_cmim w=3.5u l=3.5u
+XUp3_15 p3 bp3 cap_cmim w=3.5u l=3.5u
+XDp3_0 p3 vcm cap_cmim w=3.5u l=3.5u
+XDp3_1 p3 vcm cap_cmim w=3.5u l=3.5u
+XDp3_2 p3 vcm cap_cmim w=3.5u l=3.5u
+XDp3_3 p3 vcm cap_cmim w=3.5u l=3.5u
+XDp3_4 p3 vcm cap_cmim w=3.5u l=3.5u
+XDp3_5 p3 vcm cap_cmim w=3.5u l=3.5u
+XDp3_6 p3 vcm cap_cmim w=3.5u l=3.5u
+XDp3_7 p3 vcm cap_cmim w=3.5u l=3.5u
+XDp3_8 p3 vcm cap_cmim w=3.5u l=3.5u
+XWp3 p3 0 cparasitic c=15f
+XWBp3 bp3 0 cparasitic c=25f
+XUn3_0 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_1 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_2 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_3 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_4 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_5 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_6 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_7 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_8 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_9 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_10 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_11 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_12 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_13 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_14 n3 bn3 cap_cmim w=3.5u l=3.5u
+XUn3_15 n3 bn3 cap_cmim w=3.5u l=3.5u
+XDn3_0 n3 vcm cap_cmim w=3.5u l=3.5u
+XDn3_1 n3 vcm cap_cmim w=3.5u l=3.5u
+XDn3_2 n3 vcm cap_cmim w=3.5u l=3.5u
+XDn3_3 n3 vcm cap_cmim w=3.5u l=3.5u
+XDn3_4 n3 vcm cap_cmim w=3.5u l=3.5u
+XDn3_5 n3 vcm cap_cmim w=3.5u l=3.5u
+XDn3_6 n3 vcm cap_cmim w=3.5u l=3.5u
+XDn3_7 n3 vcm cap_cmim w=3.5u l=3.5u
+XDn3_8 n3 vcm cap_cmim w=3.5u l=3.5u
+XWn3 n3 0 cparasitic c=15f
+XWBn3 bn3 0 cparasitic c=25f
+
+* at ss and -40 C the reset switches are off with their gates at VDD, so the operating point
+* gets the node levels from .ic, and 1 Tohm on every node lets it converge with the boosters'
+* pumped nodes; that shunt moves a floating node by less than 5 uV in a period
+.option rshunt=1e12
+.ic v(p0)={vrst} v(p1)={vrst} v(n1)={vrst} v(p2)={vrst} v(n2)={vrst} v(p3)={vrst} v(n3)={vrst}
+
+* wrong-flag indicators
+* Each is 1 while its flag is not at the level expected from the current decision, which
+* takes over 0.3 ns before CMP rises. Integrated over a conversion it gives the time from the
+* start of the window to the flag's crossing, and a flag that never gets there reads a whole
+* window.
+Vexpect1 expect1 0 PWL(0 1 {1*tper-0.3n} 1 {1*tper-0.29n} -1 {2*tper-0.3n} -1 {2*tper-0.29n} 1 {3*tper-0.3n} 1 {3*tper-0.29n} -1 {4*tper-0.3n} -1 {4*tper-0.29n} 1 {5*tper-0.3n} 1 {5*tper-0.29n} -1 {6*tper-0.3n} -1 {6*tper-0.29n} 1)
+Bwrong1 wrong1 0 V = 0.5 + 0.5*tanh(60*v(expect1)*({vdd}/2 - v(flag1)))
+Vexpect2 expect2 0 PWL(0 -1 {1*tper-0.3n} -1 {1*tper-0.29n} 1 {2*tper-0.3n} 1 {2*tper-0.29n} -1 {3*tper-0.3n} -1 {3*tper-0.29n} 1 {4*tper-0.3n} 1 {4*tper-0.29n} -1 {5*tper-0.3n} -1 {5*tper-0.29n} 1 {6*tper-0.3n} 1 {6*tper-0.29n} -1)
+Bwrong2 wrong2 0 V = 0.5 + 0.5*tanh(60*v(expect2)*({vdd}/2 - v(flag2)))
+Vexpect3 expect3 0 PWL(0 1 {1*tper-0.3n} 1 {1*tper-0.29n} -1 {2*tper-0.3n} -1 {2*tper-0.29n} 1 {3*tper-0.3n} 1 {3*tper-0.29n} -1 {4*tper-0.3n} -1 {4*tper-0.29n} 1 {5*tper-0.3n} 1 {5*tper-0.29n} -1 {6*tper-0.3n} -1 {6*tper-0.29n} 1)
+Bwrong3 wrong3 0 V = 0.5 + 0.5*tanh(60*v(expect3)*({vdd}/2 - v(flag3)))
+
+* done indicator, 1 until done is asserted; integrated up to the fall of CMP it gives the time
+* to done, or the whole hold when done never came
+Bnotdone notdone 0 V = 0.5 - 0.5*tanh(60*(v(done) - {vdd}/2))
+
+Vperiod period_node 0 {tper}
+
+.control
+save v(clk) v(cmp) v(done) v(notdone) v(xphase.expire) v(flag0) v(flag1) v(flag2) v(flag3) v(wrong1) v(wrong2) v(wrong3)
+save v(p1) v(n1)
+let period = @vperiod[dc]
+let supply = @vdd[dc]
+let vrst_level = @vvrst[dc]
+let common = @vdcm_probe[dc]
+
+* calibration on flag 1, as the decision bench does on flag 0
+let tstop = 3*period + 1n
+tran 10p $&tstop
+meas tran cal_edge when v(cmp)=$&supply/2 rise=3
+let probe = cal_edge - 0.1n
+meas tran cal_p find v(p1) at=$&probe
+meas tran cal_n find v(n1) at=$&probe
+let nominal = 25/(16*0.75)
+let scale = 2m/(cal_n - cal_p)
+let shift = (vrst_level + common/scale - (cal_p + cal_n)/2)*nominal*scale
+let newgain = nominal*scale
+alterparam gain = $&newgain
+alterparam offset = $&shift
+reset
+
+* measured run
+* A conversion is taken by the time-out when done is still low as the time-out expires. The
+* other flags must toggle at every decision and be latched within half a period.
+let tstop = 7*period - 0.3n
+tran 10p $&tstop
+let acted = 0
+let lead = period
+let correct = 0
+let latest_end = 0
+let k = 3
+while k <= 6
+  meas tran edge when v(cmp)=$&supply/2 rise=$&k
+  meas tran hold_end when v(cmp)=$&supply/2 fall=1 td=$&edge
+  meas tran expire_at when v(xphase.expire)=$&supply/2 rise=1 td=$&edge
+  meas tran done_peak max v(done) from=$&edge to=$&expire_at
+  if done_peak < supply/2
+    let acted = acted + 1
+  end
+  meas tran waited integ v(notdone) from=$&edge to=$&hold_end
+  let done_at = edge + waited
+  if done_at - expire_at < lead
+    let lead = done_at - expire_at
+  end
+  if hold_end - edge > latest_end
+    let latest_end = hold_end - edge
+  end
+  let start = edge - 0.02n
+  let window_end = (k + 1)*period - 0.35n
+  foreach f 1 2 3
+    meas tran late integ v(wrong$f) from=$&edge to=$&window_end
+    meas tran pending find v(wrong$f) at=$&start
+    if pending > 0.5
+      if late < period/2
+        let correct = correct + 1
+      end
+    end
+  end
+  let k = k + 1
+end
+let hold_end_ns = latest_end*1e9
+let timeout_lead_ns = lead*1e9
+echo "timeout_acted = $&acted"
+echo "timeout_lead_ns = $&timeout_lead_ns"
+echo "others_correct = $&correct"
+echo "timeout_hold_ns = $&hold_end_ns"
+.endc
+
+Vdcm_probe dcm_probe 0 {dcm}
+.end
