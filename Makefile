@@ -31,7 +31,7 @@ ci: test
 
 # each block's shortest bench at the corner crossings, outside CI; one log a run in build/crossings
 CROSSINGS := slow_cold ff_hot_low ss_bcs_hot ff_wcs_cold
-CROSSING_BENCHES := macro decision switch droop kickback stress
+CROSSING_BENCHES := decision switch droop kickback stress
 crossings: netlist layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \

@@ -119,12 +119,10 @@ def energies(path, groups):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--top", default=None, help="top cell netlist in place of spice/nensign.spice")
+    search.add_top_option(parser)
     arguments = parser.parse_args()
     try:
-        paths = search.environment()
-        if arguments.top:
-            paths["top"] = Path(arguments.top).resolve()
+        paths = search.bench_paths(arguments.top)
         split_top, groups = split_supplies(paths["top"].read_text())
         folder = paths["folder"]
         (folder / "nensign_split.spice").write_text(split_top)

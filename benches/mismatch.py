@@ -43,13 +43,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--base", choices=("high", "low"), default="high",
                         help="common mode of the base vector: highest (default) or lowest reachable")
-    parser.add_argument("--top", default=None, help="top cell netlist in place of spice/nensign.spice")
+    search.add_top_option(parser)
     arguments = parser.parse_args()
 
     try:
-        paths = search.environment()
-        if arguments.top:
-            paths["top"] = Path(arguments.top).resolve()
+        paths = search.bench_paths(arguments.top)
         matrix = search.reference_weights()
         side = 1 if arguments.base == "high" else -1
         base, fraction, _ = search.mismatch_base(matrix, BRACKET, side)

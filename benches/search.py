@@ -127,6 +127,18 @@ def matrix_nodes(top):
     raise SearchError(f"{top}: no instance of matrix with {len(ports)} ports")
 
 
+def add_top_option(parser):
+    parser.add_argument("--top", default=None, help="top cell netlist in place of spice/nensign.spice")
+
+
+def bench_paths(top=None):
+    """The signoff paths, with the top cell replaced where --top gave one."""
+    paths = environment()
+    if top:
+        paths["top"] = Path(top).resolve()
+    return paths
+
+
 def environment():
     """Paths given by signoff, with the top cell from the project."""
     try:

@@ -122,12 +122,10 @@ def worst(found, levels, supply):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--top", default=None, help="top cell netlist in place of spice/nensign.spice")
+    search.add_top_option(parser)
     arguments = parser.parse_args()
     try:
-        paths = search.environment()
-        if arguments.top:
-            paths["top"] = Path(arguments.top).resolve()
+        paths = search.bench_paths(arguments.top)
         cells = subcircuits(Path(paths["netlist"]).read_text() + "\n" + paths["top"].read_text())
         top_nets = search.PORTS.split()
         found, standard = devices(cells, "nensign", top_nets)

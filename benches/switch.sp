@@ -29,8 +29,12 @@ vtvt tvt_src 0 0.6
 rtvt tvt_src TVT 500
 
 * front end
-* no core here, so the time-out ends the hold
-xphase CLK 0 CMP CMPB RST EVAL VCMP vdd 0 phase_gen
+* no core here, so a source stands for its completion detect, 0.75 ns after CLK rises as the
+* core decides at slow. Tied low, the hold lasted until the time-out and the band steps below
+* landed while the input gates were still on.
+vdone done_src 0 pulse(0 {vdd} 1.25n 50p 50p 0.6n 5n)
+rdone done_src DONE 500
+xphase CLK DONE CMP CMPB RST EVAL VCMP vdd 0 phase_gen
 xmux EVAL RST TEST TVT VCM T BC BT SV SVN ST SHB vdd 0 test_mux
 xboostc VCMP BC vdd 0 gate_boost kick=8.5u
 xboostb SHB BB vdd 0 gate_boost kick=8u

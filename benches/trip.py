@@ -80,7 +80,7 @@ def slope(trials, differences):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--flag", type=int, default=None, help="flag in place of SIGNOFF_FLAG")
-    parser.add_argument("--top", default=None, help="top cell netlist in place of spice/nensign.spice")
+    search.add_top_option(parser)
     arguments = parser.parse_args()
 
     try:
@@ -89,9 +89,7 @@ def main():
         print("trip: SIGNOFF_FLAG is not set to a flag number", file=sys.stderr)
         return 1
     try:
-        paths = search.environment()
-        if arguments.top:
-            paths["top"] = Path(arguments.top).resolve()
+        paths = search.bench_paths(arguments.top)
         if not 0 <= flag < search.weights.FLAGS:
             raise search.SearchError(f"there is no flag {flag}")
         matrix = search.reference_weights()

@@ -1,10 +1,153 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic and name the bench and corner that gave them. Runs named "scratch" were made outside signoff on a reduced deck and are not kept.
+Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and corner that gave them and say whether the core was the schematic or the drawn core's extraction. Runs named "scratch" were made outside signoff on a reduced deck and are not kept. The revision after the first cut comes first, and the first cut's own entries follow it.
 
-Core
-----
+Revision
+--------
+
+The revision changed the comparator's neighbourhood rather than the comparator: the nodes are reset by one equalizing switch a flag and a common-mode switch a node, each comparator output drives one minimum inverter, a NAND latch holds the flag, an XOR of the two inverted outputs tells that a comparator has decided, and the four detects joined over the slices end the hold. The band input gates are bootstrapped. The core is drawn by layout/core.py, and every macro-level figure below that names the drawn core was simulated on its extraction.
+
+Comparator for offset
+~~~~~~~~~~~~~~~~~~~~~
+
+Two comparators were compared with the first cut on the offset bench (one comparator on two nodes of 25 units, offset bisected in one transient, 30 fixed-seed samples, typical) and on the decision bench at slow and slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Offset sigma at the node
+     - Decision at slow
+     - Result
+   * - first cut, 12 um2 NMOS pair
+     - 7.81 mV, 0.234 units at a = 0.834 (30 samples)
+     - 0.72 ns (NOR latch)
+     - kept
+   * - a: 24 um2 NMOS pair on a 3 um tail, second-stage hold devices 8 um / 0.26 um, latch PMOS 6 um / 0.15 um, second-stage tail 16 um, neutralization 5.6 um capacitors on CMPD and 3 um capacitors on CMP
+     - 1.93 mV, 0.065 units at a = 0.741 (18 clean samples)
+     - 0.86 to 0.89 ns schematic, 0.93 to 0.96 ns drawn core
+     - rejected, decision_time missed at slow on the drawn core
+   * - b: PMOS pair at VRST = 0.3 V
+     - no usable first stage on two sizings (flag stuck for every seed)
+     - 0.80 ns at dcm -0.2, no decision at dcm +0.2 and at slow_cold
+     - rejected, and its reset gates would need to go 0.1 V below VSS (123 pA of leakage at slow with the gate at VSS, against the 74 pA that float_droop allows)
+
+Design a was tried in 18 sizings (scratch one-comparator decks, 8 to 10 seeds, slow). They trace one trade between offset and speed: 3.7 mV at 0.78 ns with 4 um hold devices, 2.9 mV at 0.79 to 0.83 ns for the sizing above, 2.4 mV at 0.90 to 0.93 ns on a 2 um tail and 2.3 mV at 1.1 ns with longer latch devices. The waveform shows why. The first stage builds a gain of only about 3 before the latch takes over, and the latch and its inverter take 0.22 to 0.25 ns of their own. The sizing above, put into the macro, gave mean +/- 3 sigma of 0.283, 0.263, 0.291 and 0.273 units for flags 0 to 3 (mismatch bench, typical, 30 samples, schematic), against 0.55 to 0.82 for the first cut, with kickback_normal -0.0022 and kickback_test +0.0013. Its decision on the drawn core was 0.939, 0.927 and 0.960 ns at slow (dcm -0.2, 0, +0.2), and the schematic alone gave 0.907 ns at dcm +0.2 once its precharge devices were sized for slow_cold (below). decision_time is a locked row that the first cut meets, so design a was not carried into the core. Its core also took about 60 % more energy than the first cut (decision bench, core_energy_pj 3.3 to 3.7 pJ at slow against 1.45 to 1.68 pJ).
+
+These are the three recorded attempts on the threshold rows in this revision: design a at three sizings (2.9 mV, 2.4 mV and 3.7 mV, each with its decision time above). None meets 0.25 units within decision_time, so the rows stay open with the first cut's figures. A static preamplifier ahead of the first stage is the next step.
+
+The first cut's pair is now drawn as eight 3 um / 0.5 um devices a side in two common-centroid rows, which has the same area and mismatch as its four 6 um devices.
+
+Precharge too weak for the larger first stage
+   With design a at slow_cold, dcm 0, the decision bench read 2.5 ns (no right decision). FP and FN recharge through 1 um PMOS devices, and with sixteen input drains and the larger hold devices on them they were still rising 1 ns after CMP fell, 70 mV apart, while the reset line fell. The pair was left a few mV apart in the direction of the previous decision (scratch copy of the decision deck, slow_cold). 4 um precharge devices removed it (0.807 ns, 2.0 mV between the nodes). The first cut's smaller FP and FN recharge in time with 1 um.
+
+Decision bench drive flipped by the reset's leftover difference
+   The decision bench scaled its band drive from one conversion and took whatever difference the reset left for gain. At slow_cold with design a that flipped the sign of the drive, so the comparator saw -1.2 mV instead of +2 mV. The bench now calibrates from two conversions of opposite sign, separating gain from the leftover difference, and repeats the correction once with the flags already toggling. vdiff_mv prints the difference actually applied, 2.000 mV at every corner on the drawn core.
+
+Reset, outputs and hold
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Output latch slower than the NOR latch
+   Each output into one inv_1, a nand2_1 latch and an inv_2 flag buffer added two stages to the rising flag: delay 0.82 ns and CLK to flag 1.05 ns at slow, against 0.72 and 0.95 for the first cut (decision bench, slow, schematic). A nand2_2 latch with the flag pin on the latch node itself reaches the pin in one stage and was kept (0.74 and 0.97 ns).
+
+CMP path and the hold cell
+   With the CLK pin straight into the CMP nand, CMP still followed the pin by 0.23 ns, an and4 join took 0.35 ns after the detect and the time-out won the race (CLK to flag 0.975 ns at slow). Two nand2_2 in parallel into an inv_8 for CMP, a nand2_2 and buf_8 of its own for CMPB, nand2 pairs and a nor2_2 for the join and a nor3_2 hold cell gave 0.873 ns at slow on the schematic. At slow_cold the time-out then came 3 ps before done, so one more delay cell was added to it.
+
+Equalizing reset and the booster delay
+   One 2 to 10 um equalizer a flag with 4 to 20 um common-mode switches was tried on a scratch reset bench (eight nodes of 25 units, bands behind 500 ohm, VRST behind 20 ohm). The common-mode time constant does not fall below about 0.30 ns at slow, because the band lines and the shared VRST source set it, so the switches were cut from 2 x 8 um to one 8 um a node, with a 4 um equalizer. The reset line costs 0.59 pJ a conversion against 1.02 pJ (energy bench, typical, drawn core). The boosted line conducts only from about 0.7 ns after RST rises, because the booster precharges its line before the kick, and a shorter precharge left the line at 0.42 V (scratch booster deck, slow_cold). At 250 MS/s and slow this leaves about 0.4 ns of reset, so function_250 stays short there.
+
+Time-out on a balanced comparator
+   With both inputs of comparator 0 on one node (time-out bench), the first-cut comparator on the drawn core resolved its own residual asymmetry 13 ps before the time-out in two of four conversions at slow_cold, and the time-out ended the hold in the other two. At typical, slow and fast it resolved before the time-out in every conversion. The other three flags were right in all 12 decisions at every corner. The timeout_acted row asks for the time-out in all four conversions, so it stays open.
+
+Front end
+~~~~~~~~~
+
+Bootstrapped band gates
+   The boosted NMOS and the PMOS of each band's input gate, the shared BV booster and the SVB line were replaced by a bootstrapped NMOS a band (spice/bootstrap_switch.spice), whose 150 fF capacitor is charged to VDD while the gate is off and stacked on the input while it is on. R_on is 318 to 332 ohm at slow_cold over 0.2 to 1.0 V (switch bench), against 435 ohm before, and no device sees much more than VDD. The test line's evaluation-phase VCM gate is a bootstrapped gate of the same kind on the band select. The boosters went from 0.841 to 0.403 pJ and test_mux from 0.378 to 0.262 pJ, and the band gates took 0.395 pJ, so the front end saved 0.16 pJ a conversion (energy bench, typical, first-cut core).
+
+Select shorted to its own buffer
+   The first macro run with the bootstrapped gates gave 251 of 256 flags at typical. The select's inner net svn and its buffered output SVN are one net to ngspice, which ignores case, so the nand and the buffer fought and SV never fell. The inner net was renamed.
+
+Operating point with the bootstrapped gates on
+   The band select is high at the operating point, and a bootstrap capacitor that is on has no DC path, so the trip and kick-back benches failed their operating point at slow_cold. A 1 Tohm shunt on every node (the [spice] options of signoff/nensign.toml) lets it converge, and moves a floating node by under 5 uV in a period.
+
+Band and test lines at the freeze
+   The reset line's fall drags the nodes, and through the units the band lines and the test line, while the nodes freeze (scratch waveform, typical: the test line 6 to 16 mV below VCM as RSTH crosses 1.5 V). A common offset of the band lines at the freeze acts exactly like kick-back, k per unit of imbalance, and the test line's offset moves only the P node. The test line's VCM gate was widened from 2 to 6 um: k_normal 0.00245 to 0.00231 and k_test 0.00309 to 0.00289 (kick-back bench, typical, first-cut core). With the revised core and its lighter reset line the bench reads 0.0016 in both modes on the drawn core.
+
+Benches
+~~~~~~~
+
+Search records garbled at slow_cold
+   The trip bench for flag 1 stopped on "garbled record" at slow_cold, because ngspice printed a stop message inside an echoed record. The searches now append their records to a file of their own, and a run that wrote none fails.
+
+Kick-back bench start
+   The kick-back bench started with CLK high, so the boosted reset line had to hold the nodes at the operating point, which it cannot do at DC, and the operating point failed at slow_cold. It now starts with CLK low and the nodes at VRST, as the macro bench does.
+
+Switch bench hold
+   With phase_gen's new done input tied low, the switch bench's hold lasted until the time-out, so its band steps at CLK rise + 1.7 ns landed while the input gates were still on and the residual read 1.79 units at slow_cold. A source now stands for the core's done, 0.75 ns after CLK rises.
+
+Stress bench and inline comments
+   The stress and energy benches read the top cell, and an instance line with a "$" comment lost its cell name, so the reset booster's devices were left out of the stress figures. Both parsers now cut the line at "$".
+
+Power
+~~~~~
+
+The energy bench runs the macro deck with every block of the top cell on a supply of its own (typical, 64 reference vectors). The power row stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Core
+     - Reset line
+     - Boosters
+     - Band gates
+     - test_mux
+     - phase_gen
+     - Total
+   * - first cut
+     - 1.627
+     - 1.018
+     - 0.841
+     - 0.000
+     - 0.378
+     - 0.656
+     - 4.520 pJ, 0.904 mW
+   * - bootstrapped band gates
+     - 1.627
+     - 1.017
+     - 0.403
+     - 0.395
+     - 0.262
+     - 0.658
+     - 4.361 pJ, 0.872 mW
+   * - revised core (schematic)
+     - 1.726
+     - 0.632
+     - 0.411
+     - 0.395
+     - 0.262
+     - 0.808
+     - 4.234 pJ, 0.847 mW
+   * - revised core, drawn
+     - 2.215
+     - 0.591
+     - 0.411
+     - 0.395
+     - 0.262
+     - 0.869
+     - 4.742 pJ, 0.948 mW
+
+The bootstrapped band gates saved 0.16 pJ and the equalizing reset 0.39 pJ, but the detect, the NAND latches and the stronger CMP drivers that the CLK-to-flag row needed cost 0.25 pJ, and the drawn core's wiring (648 fF in all, 46 fF on CMP) adds 0.55 pJ in the core and phase_gen. A single bootstrapped gate takes 0.036 to 0.042 pJ for sizes from 4 um with an 8 um capacitor to 5 um with 10 um (scratch one-gate deck, typical), so shrinking them has little to give. The remaining candidates are the neutralizing capacitors on CMPD, the delay cells of the time-out, and a booster that does not precharge its line before the kick.
+
+Crossings
+~~~~~~~~~
+
+Each block's shortest bench is run once at the crossings of benches/crossings.toml by `make crossings`, outside CI, on the drawn core.
+
+First cut: core
+---------------
 
 Neutralizing device leaked through its gate
    A thin-oxide NMOS on each input, whose channel vanishes as the input channel forms, leaked 0.83 nA at ss and 125 C for 8 um2 of gate at 1.05 V (scratch DC run), about 3.4 mV of droop over the float against 0.3 mV. The neutralization was changed to a MIM capacitor on each input that returns the input pair's channel charge when CMP rises.
@@ -49,8 +192,8 @@ Threshold spread set by the second stage
 Decision memory from the SR latch
    At a fixed input 0.007 units from the threshold, consecutive decisions alternated (trip bench, typical). The input capacitance of a NOR pin depends on the state of the gate's other input, so the latch loads the comparator outputs unequally after each decision and moves the next threshold by about 0.11 mV either way (scratch, typical). A spare NOR on each output balanced the load and cut the effect by 75 %, but raised the decision time at slow to 0.96 to 1.0 ns, so it was reverted. The effect is 0.004 units and stays open.
 
-Front end
----------
+First cut: front end
+--------------------
 
 Booster gave no boost
    The output switch's gate was pulled down through a diode clamp and fell too slowly, so the kick arrived before the line was precharged (scratch booster deck, typical). The gate is now pulled hard to ground for the precharge and then left floating, so the kick lifts it through the channel and V_GS stays near VDD.
@@ -73,8 +216,8 @@ RSTH booster too small for the real reset switches
 t_hold spread of the kit delay cells
    The kit delay cells spread about 2.2 times between fast and slow. Keeping t_hold at least 0.6 ns at fast (0.62 ns) gives 1.41 ns at slow against the planned 1.1 ns (scratch timing runs). The decision at slow takes 0.72 ns, so the hold still follows it by more than 0.15 ns, but the reset window and the bands' return to VCM are shorter at slow than planned.
 
-Matrix and benches
-------------------
+First cut: matrix and benches
+-----------------------------
 
 Floating top plates at the operating point
    The matrix nodes have no DC path before the first reset, so the operating point and ngspice's transient fallback failed with every node at NaN (macro bench, typical). The benches set the top plates to VRST with .ic, or start with uic, and discard the first two conversions.
@@ -86,10 +229,10 @@ Control-language traps
    `compose ... values 0.1 -0.2` reads the pair as a subtraction, and `>` inside `let` is an output redirect (scratch runs). Vectors are built element by element and comparisons use `gt`. A circuit node named `test` or `period` shadowed control vectors of the same name, so the benches use other names.
 
 Mismatch bracket too narrow
-   With a bracket of 0.32 units, 2 of 4 mismatch samples ended outside it (mismatch bench, typical, 4 samples). The bracket is 0.64 units in 7 steps.
+   With a bracket of 0.32 units, 2 of 4 mismatch samples ended outside it (mismatch bench, typical, 4 samples). The bracket was widened to 0.64 units in 7 steps, and in the revision to 1.2 units in 8 steps, because 3 of 30 first-cut samples on the revised core fell outside 0.64 units (mismatch bench, typical, schematic).
 
-Power
------
+First cut: power
+-----------------
 
 The first cut drew 1.215 mW at typical against the 0.8 mW limit (macro bench, typical), 6.1 pJ a conversion against 4.0. A scratch copy of the macro deck with eight vectors and one supply a block split it into 2.09 pJ for the RSTH drivers, 1.10 pJ for the band and test-line boosters, 0.40 pJ for test_mux, 0.75 pJ for phase_gen and 1.60 pJ for the core. Three attempts were made.
 

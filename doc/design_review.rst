@@ -78,3 +78,76 @@ Findings on the revised plan
      - lets a wrong design pass
      - The base vector puts the flags at their highest reachable common mode near zero dot product. A run at the lowest common mode is kept for comparison.
      - mismatch bench. For the reference matrix the highest common mode that all four flags reach together at zero dot product is 30 to 41 mV above VRST. A recorded pair of runs at the highest and the lowest base (10 fixed-seed samples each, typical, same seeds) gave sigmas within 0.002 units of each other, so the row is held at the high base.
+
+Findings on the first transistor cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Typical, 30 samples: threshold sigma 0.18 to 0.25 units a flag, set by the second stage and the latch, because the first stage reaches a gain of about 4 before the latch fires.
+     - breaks threshold_3sigma_flag0 to 3
+     - Two comparators were compared on a one-comparator offset bench (design notes, Comparator for offset). The 24 um2 NMOS pair halved the spread but missed decision_time on the drawn core at slow, so the first-cut comparator stays and the rows are open.
+     - offset bench (comparator_offset), mismatch bench (threshold rows)
+   * - F2
+     - Typical: eight reset switches each sized to reset a node alone cost about 1.0 pJ a conversion on the boosted line.
+     - breaks power
+     - One equalizing switch a flag and an 8 um common-mode switch a node. The reset line takes 0.63 pJ.
+     - energy bench, power row, float_droop, macro at slow and slow_cold
+   * - F3
+     - Slow, 250 MS/s: the hold from a delay chain leaves under 0.6 ns of reset, and flags with more weight on N read high.
+     - breaks function_250 at slow
+     - The hold ends when all four comparators have decided, with the delay chain as a time-out. The reset line still conducts only about 0.7 ns after RST because of the booster's precharge, so function_250 stays short at slow.
+     - decision bench (hold_margin), time-out bench (timeout_acted, timeout_others), function_250
+   * - F4
+     - Slow, 2 mV: CMP follows CLK by 0.24 ns, so the flag settles about 0.96 ns after the CLK pin.
+     - the pin table is not shown true
+     - The decision bench prints the CLK-pin-to-flag time, and CMP is two gates from the pin. The drawn core still reads 1.02 ns at slow, so the row is open.
+     - clk_to_flag at every corner
+   * - F5
+     - Fast: the boosted lines were estimated under 1.65 V of gate stress, and no bench printed it.
+     - a reliability limit not shown
+     - A stress bench finds every net that leaves the rails by more than 0.3 V and prints the largest V_GS and V_GD of any device on one, in normal and test mode.
+     - stress_vgs, stress_vgd at fast and at ff, 1.08 V, 125 C
+   * - F6
+     - Typical, test mode: k_test 0.0030 against 0.0025, with the test line below VCM when the nodes float.
+     - breaks kickback_test
+     - The band lines and the test line are dragged by the reset line's fall while the nodes freeze. The test line's VCM gate was widened to 6 um and its evaluation-phase hold is a bootstrapped gate. k_test reads 0.0023 with the revised core.
+     - kickback_test, switch bench (t_line_mv)
+   * - F7
+     - Slow_cold: the trip bench stopped on a garbled record and the kick-back bench failed its operating point.
+     - S1 and the corner checks cannot run
+     - The searches write their records to a file of their own, the kick-back bench starts with CLK low and the nodes at VRST, and a 1 Tohm shunt lets the operating point converge with the bootstrapped gates on.
+     - trip at slow_cold (flag 1) and kick-back at every crossing, in the crossings table
+   * - F8
+     - Slow_cold, 2 mV: a detect on output levels fires while both outputs climb together.
+     - breaks decision_time and every function row
+     - The detect is an XOR of the two inverted outputs, joined over the slices, setting a hold cell cleared after T/2.
+     - decision bench at slow_cold over VRST +/- 0.2 V (hold_margin)
+   * - F9
+     - Slow: extra gates on the comparator outputs slow the decision by up to 0.3 ns.
+     - breaks the CLK-to-flag row
+     - Each output drives one minimum inverter, and the inverters drive a NAND latch and the detect.
+     - clk_to_flag, decision_time
+   * - F10
+     - Slow, VRST 0.3 V: the PMOS-pair option's reset switches leak about 123 pA with their gates at VSS.
+     - breaks float_droop
+     - Measured on a scratch deck. The PMOS option would need its reset gates 0.1 V below VSS and was not carried further.
+     - design notes, Comparator for offset. No committed bench covers the PMOS option.
+   * - F11
+     - Typical, 24 um2 pair: the larger gate takes a from 0.77 to about 0.67, so a budget in the old units is short.
+     - costs the margin of a threshold row
+     - The offset bench measures a itself and prints the offset in mV at the node and in units.
+     - offset bench
+   * - F12
+     - Typical: the revised energy budget started below the measured split.
+     - breaks power
+     - The energy bench splits pJ a conversion by block. The savings found are listed in the design notes, and the row is open.
+     - energy bench, power row

@@ -4,41 +4,64 @@ Nensign is a charge-domain material-labeling macro for IHP SG13G2. Each clock it
 
 ```
  VIN0..7 --> band_switch x8 --B0..B7-->+
- VCM ------> (VIN gate, VCM gates)     |
-                                       v
- TVT --> test_mux --T-------------> matrix (200 cap_cmim) --P0..3, N0..3--> core
- TEST -->                                                                   (comparator x4,
- CLK --> phase_gen --CMP, CMPB, RST, EVAL--> gate_boost --boosted lines-->   sr_latch x4,
- VRST --------------------------------------------------------------------> reset_switch x8) --> FLAG0..3
+ VCM ------> (bootstrapped VIN gate,   |
+              boosted VCM gates)       v
+ TVT --> test_mux --T-------------> matrix (200 cap_cmim) --P0..3, N0..3--> core (drawn)
+ TEST -->                                                                   (comparator x4, NAND latch x4,
+ CLK --> phase_gen --CMP, CMPB, RST, EVAL--> gate_boost --boosted lines-->   equalizer x4, reset_switch x8,
+ VRST ------------------------------------------------------------------->   completion detect) --> FLAG0..3
+                  ^------------------------------- DONE -----------------------------'
 ```
+
+Each comparator output drives one minimum inverter, and the inverters set a NAND latch and an XOR that tells that the comparator has decided. The four XORs joined over the slices end the hold: CMP falls and RST rises once every flag is latched, with a kit delay chain as a time-out. The nodes are reset by one equalizing switch a flag and a switch to VRST a node, all on one boosted line. Each band's input gate is a bootstrapped NMOS whose gate sits about VDD above the input.
 
 ## Results
 
-Every figure below comes from the schematic (blocks as transistors, estimated wire loads, the matrix with estimated parasitics), from the CI run of `signoff run signoff/nensign.toml` on 2026-12-23 unless the row says otherwise. No block is drawn yet, so no figure is from an extracted layout.
+The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. The figures come from the verification runs of 2026-12-23, one `signoff sim` per bench on the commit that added the drawn core, unless the row says otherwise. "Schematic core" marks a figure with the core's schematic, run the same day.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | function_typical, flags correct at 200 MS/s | at least 256 | 256 | typical | met |
-| function_corners, flags correct at 200 MS/s | at least 256 | 256 at every corner | typical, slow, slow_cold, fast | met on the schematic |
-| decision_time, CMP to latched flag with 2 mV | at most 0.9 ns | 0.724 ns (worst, dcm = -0.2 V) | slow | met on the schematic |
-| threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 0.55, 0.67, 0.59, 0.82 | typical | missed, pending |
-| test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.01 (flag 1) | typical | met |
-| test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 0.9998 to 1.0001 | typical | met |
-| power, VDD at 200 MS/s | at most 0.8 mW | 0.904 mW | typical | missed, pending |
-| input_charge, from the eight VIN pins | reported | 0.443 pC a conversion | typical | reported |
-| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 249 at slow, 256 elsewhere | every corner | missed at slow |
+| function_corners, flags correct at 200 MS/s | at least 256 | 256, 231, 256, 256 | typical, slow, slow_cold, fast | missed at slow, pending (256 at every corner with the schematic core) |
+| decision_time, CMP to latched flag with 2 mV | at most 0.9 ns | 0.828 ns (dcm = -0.2) | slow | met |
+| clk_to_flag, CLK pin to latched flag with 2 mV (project row) | at most 0.9 ns | 1.018 ns (dcm = -0.2) | slow | missed, pending (0.852 ns with the schematic core) |
+| hold_margin, flag latched to the fall of CMP (project row) | at least 0 | 0.197 ns | fast | met |
+| timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 at every corner | all four | met |
+| timeout_acted, conversions ended by the time-out (project row) | at least 4 | 2 | slow_cold | missed, pending |
+| threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.40, 1.18, 1.25, 1.08 | typical | missed, pending (0.77, 0.71, 0.73, 0.69 with the schematic core) |
+| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.234 units (7.81 mV) | typical | missed, pending (schematic comparator) |
+| test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.01 (flag 0), 0.00 (flags 1 to 3) | typical | met |
+| test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 1.0000 to 1.0001 | typical | met |
+| power, VDD at 200 MS/s | at most 0.8 mW | 0.948 mW | typical | missed, pending (0.847 mW with the schematic core) |
+| input_charge, from the eight VIN pins | reported | 0.459 pC a conversion | typical | reported |
+| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 256 at typical | typical | see the CI run for the other corners |
 | threshold stretch rows | +/- 0.15 units | as above | typical | missed |
-| switch_ron, band switch R_on from 0.2 to 1.0 V (review R1) | at most 500 ohm | 435 ohm | slow_cold | met |
-| switch_residual, band residual after a full-scale vector (review R1) | reported | 0.052 units | slow_cold | reported |
-| t_line_mv, test line off VCM during evaluation, normal mode, 0.4 V on every band | printed by the switch bench | 32.9 mV (spike at the start of evaluation) | slow_cold | printed, no row |
-| kickback_normal, k per unit of weight imbalance (review R2) | +/- 0.0025 | 0.0017 | typical | met |
-| kickback_test (review R2) | +/- 0.0025 | 0.0030 | typical | missed, pending (0.0017 in the first cut) |
-| float_droop, differential droop over 2.5 ns (review R3) | +/- 0.3 mV | 0.0009 mV | slow | met |
+| switch_ron, band switch R_on from 0.2 to 1.0 V | at most 500 ohm | 318 ohm | slow_cold | met |
+| switch_residual, band residual after a full-scale vector | reported | 0.073 units | slow_cold | reported |
+| t_line_mv, test line off VCM during evaluation, 0.4 V on every band | printed by the switch bench | 54.8 mV (spike at the start of evaluation) | slow_cold | printed, no row |
+| kickback_normal, kickback_test, k per unit of weight imbalance | +/- 0.0025 | 0.0016, 0.0016 | typical | met |
+| float_droop, differential droop over 2.5 ns | +/- 0.3 mV | 0.0004 mV | slow | met |
+| stress_vgs, stress_vgd, gate stress on boosted nets (project rows) | at most 1.65 V | 1.503 V, 1.488 V | fast | met |
+| stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.171 V, 1.178 V | ff, 1.08 V, 125 C | met |
+| core DRC and LVS (signoff/core.toml) | zero errors, match | 0, match | | met |
+| core area (signoff/core.toml) | | 96.0 x 53.0 um, 5086 um2 | | |
 | model_agreement, controller_bench, controller_reset, flow_slack, flow_routed | | not built yet | | pending |
 
-The planted fault (P and N swapped at the comparator of flag 2) is caught by decision_time, which reads 2.5 ns at every corner with it. A conversion of the whole macro takes about 5.5 s of one core at typical (372 s for the 67 conversions of the macro bench, with eight runs sharing eight cores), and a whole CI run takes about 1200 s of wall time on eight cores (1222 s on 2026-12-23). The open rows, with their best figures and reasons, are listed in signoff/pending, and the design failures met so far are described in doc/design_notes.rst. The plots in doc/ are made by doc/plots.py from that run.
+VDD energy a conversion, by block (energy bench, typical, drawn core):
 
-![decision time](doc/decision_time.png) ![threshold spread](doc/threshold_spread.png)
+| Block | pJ |
+|---|---|
+| core: comparators, latches and completion detect | 2.21 |
+| reset line booster | 0.59 |
+| band and test line boosters | 0.41 |
+| bootstrapped band gates | 0.40 |
+| test_mux | 0.26 |
+| phase_gen | 0.87 |
+| total | 4.74 (0.948 mW) |
+
+The planted faults are caught: P and N swapped at the comparator of flag 2 in both the schematic and the drawn core (decision_time, 2.5 ns), and a missing via at one input device's gate (LVS of signoff/core.toml). The corner crossings are in doc/design_notes.rst, the open rows with their best figures and reasons in signoff/pending, and the design failures met in doc/design_notes.rst.
+
+![core layout](doc/core_layout.png) ![comparator slice](doc/core_slice.png)
 
 ## Pins
 
@@ -50,19 +73,21 @@ The planted fault (P and N swapped at the comparator of flag 2) is caught by dec
 | TVT | input | VCM +/- 0.4 V | test voltage, stable in the same window as VIN |
 | TEST | input | logic | static, high selects test mode |
 | CLK | input | logic, 50 % duty | 200 MHz |
-| FLAG0 to FLAG3 | output | logic | latched flags, valid from CLK rise + 0.9 ns to the next CLK rise + 0.2 ns |
+| FLAG0 to FLAG3 | output | logic | latched flags, valid from CLK rise + 1.02 ns (measured worst, slow, drawn core, 2 mV between the nodes) to the next CLK rise + 0.2 ns; the 0.9 ns of the design target is met at typical, slow_cold and fast |
 | VDD, VSS | supply | 1.08 to 1.32 V | |
 
 FLAGt is high when the dot product of row t of the weight matrix with (VIN - VCM) is positive. With TEST high the bands are held at VCM and the P node's test unit follows TVT, so the trip point TVT - VCM in volts is the flag's threshold error in units.
 
 ## Building and testing
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which `make test` prints at the end.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, a Python with the klayout module (`$PYTHON_EXE`, else python3) for the layout, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which `make test` prints at the end.
 
 | Command | What it does |
 |---|---|
 | `make netlist W=weights/ref.toml` | writes build/netlist/matrix.spice from a weight file |
+| `make layout` | draws the core into build/layout/core.gds with layout/core.py (the GDS is never committed) |
 | `make sim CORNER=slow` | runs the whole macro on the 64 reference vectors at one corner (typical, slow, slow_cold, fast) |
+| `make crossings` | runs each block's shortest bench at the corner crossings of benches/crossings.toml, outside CI, into build/crossings |
 | `make test` | builds from source, runs pytest, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what it uses and runs `make test`.
@@ -72,9 +97,10 @@ CI runs `.ci/run`, which installs what it uses and runs `make test`.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top nensign.spice |
+| layout/ | the script that draws the core, and the one that makes its pictures in doc/ |
 | weights/ | the reference matrix and its seeded generator |
 | netlist/ | the matrix writer |
-| benches/ | ngspice decks and the search benches |
+| benches/ | ngspice decks, the search, offset, energy and stress benches, and the crossing corners |
 | tests/ | pytest, the reference vectors (tests/cases) and planted faults (tests/faults) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (nensign.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | design review and design notes |
