@@ -144,7 +144,81 @@ The bootstrapped band gates saved 0.16 pJ and the equalizing reset 0.39 pJ, but 
 Crossings
 ~~~~~~~~~
 
-Each block's shortest bench is run once at the crossings of benches/crossings.toml by `make crossings`, outside CI, on the drawn core.
+Each block's shortest bench is run once at the crossings of benches/crossings.toml by `make crossings`, outside CI, on the drawn core (run of 2026-12-23 on the commit that added the drawn core). slow_cold is ss, 1.08 V, -40 C with wcs passives; ff_hot_low is ff, 1.08 V, 125 C with bcs passives; ss_bcs_hot is ss, 1.08 V, 125 C with bcs passives; ff_wcs_cold is ff, 1.32 V, -40 C with wcs passives. The macro itself was not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Limit
+     - slow_cold
+     - ff_hot_low
+     - ss_bcs_hot
+     - ff_wcs_cold
+   * - decision, delay_ns (worst dcm)
+     - 0.9
+     - 0.750
+     - 0.556
+     - 0.826
+     - 0.353
+   * - decision, clk_to_flag_ns
+     - 0.9
+     - 0.958 (missed)
+     - 0.688
+     - 1.015 (missed)
+     - 0.456
+   * - decision, hold_margin_ns
+     - at least 0
+     - 0.455
+     - 0.296
+     - 0.478
+     - 0.197
+   * - switch, ron_max_ohm
+     - 500
+     - 318
+     - 278
+     - 361
+     - 147
+   * - switch, residual_units
+     - reported
+     - 0.073
+     - 0.007
+     - 0.021
+     - 0.006
+   * - switch, t_line_mv
+     - printed
+     - 54.8
+     - 60.2
+     - 59.5
+     - 65.0
+   * - droop, droop_diff_mv
+     - +/- 0.3
+     - 0.0003
+     - 0.0174
+     - 0.0001
+     - -0.0004
+   * - kickback, k_normal
+     - +/- 0.0025 (held at typical)
+     - 0.0031 (over)
+     - 0.0024
+     - 0.0050 (over)
+     - 0.0011
+   * - kickback, k_test
+     - +/- 0.0025 (held at typical)
+     - 0.0033 (over)
+     - 0.0025 (at the limit)
+     - 0.0045 (over)
+     - 0.0011
+   * - stress, vgs_max_v and vgd_max_v
+     - 1.65
+     - 1.360, 1.351
+     - 1.171, 1.178
+     - 1.187, 1.191
+     - 1.490, 1.475
+
+CLK to flag misses at slow_cold and ss_bcs_hot as it does at slow, and is listed under clk_to_flag. The kick-back constant is over the typical budget at slow_cold and ss_bcs_hot, where the neutralization tuned at typical no longer matches the pair's charge; its cause at those corners was not analyzed. It is listed in signoff/pending as kickback_crossings, because the kick-back row is held at typical while the macro runs at every corner.
+
+The test trip at slow_cold (trip bench, flag 1) stopped with the normal-mode threshold outside its bracket of +/-0.16 units: flag 1 read high at both ends. With the bootstrapped front end and the first-cut core it gave a gap of 0.00 units and a gain of 1.023 there (schematic core, run of the same day before the core was revised). The cause on the drawn core was not found, and the case is listed in signoff/pending as trip_slow_cold.
 
 First cut: core
 ---------------

@@ -17,7 +17,7 @@ Each comparator output drives one minimum inverter, and the inverters set a NAND
 
 ## Results
 
-The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. The figures come from the verification runs of 2026-12-23, one `signoff sim` per bench on the commit that added the drawn core, unless the row says otherwise. "Schematic core" marks a figure with the core's schematic, run the same day.
+The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. The figures come from the CI run of 2026-12-23 (`.ci/run` in a fresh clone: 72 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending, 3328 s of wall time on eight cores shared with the crossing runs), which repeated the figures of the verification runs made the same day with one `signoff sim` per bench. "Schematic core" marks a figure with the core's schematic, run the same day.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -29,12 +29,12 @@ The core is drawn (make layout) and every bench of signoff/nensign.toml simulate
 | timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 at every corner | all four | met |
 | timeout_acted, conversions ended by the time-out (project row) | at least 4 | 2 | slow_cold | missed, pending |
 | threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.40, 1.18, 1.25, 1.08 | typical | missed, pending (0.77, 0.71, 0.73, 0.69 with the schematic core) |
-| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.234 units (7.81 mV) | typical | missed, pending (schematic comparator) |
+| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.260 units | typical | missed, pending (the bench measures the comparator's schematic) |
 | test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.01 (flag 0), 0.00 (flags 1 to 3) | typical | met |
 | test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 1.0000 to 1.0001 | typical | met |
 | power, VDD at 200 MS/s | at most 0.8 mW | 0.948 mW | typical | missed, pending (0.847 mW with the schematic core) |
 | input_charge, from the eight VIN pins | reported | 0.459 pC a conversion | typical | reported |
-| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 256 at typical | typical | see the CI run for the other corners |
+| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 256, 173, 199, 256 | typical, slow, slow_cold, fast | missed at slow and slow_cold |
 | threshold stretch rows | +/- 0.15 units | as above | typical | missed |
 | switch_ron, band switch R_on from 0.2 to 1.0 V | at most 500 ohm | 318 ohm | slow_cold | met |
 | switch_residual, band residual after a full-scale vector | reported | 0.073 units | slow_cold | reported |
