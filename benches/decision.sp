@@ -361,6 +361,7 @@ tran 10p $&tstop
 let worst = 0
 let worst_pin = 0
 let smallest = 1
+let largest = -1
 let hold_margin = period
 let timeout_margin = period
 let k = 3
@@ -409,11 +410,24 @@ while k <= 6
     if margin < smallest
       let smallest = margin
     end
+    if margin > largest
+      let largest = margin
+    end
   end
   if hold_end - edge - latest < hold_margin
     let hold_margin = hold_end - edge - latest
   end
   let k = k + 1
+end
+
+* a drive that missed 2 mV would time another input, so such a run reads a whole window
+if smallest < 1.9m
+  let worst = period/2
+  let worst_pin = period/2
+end
+if largest > 2.1m
+  let worst = period/2
+  let worst_pin = period/2
 end
 
 let charge = -integ(i(vddcore))

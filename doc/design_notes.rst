@@ -43,7 +43,7 @@ Precharge too weak for the larger first stage
    With design a at slow_cold, dcm 0, the decision bench read 2.5 ns (no right decision). FP and FN recharge through 1 um PMOS devices, and with sixteen input drains and the larger hold devices on them they were still rising 1 ns after CMP fell, 70 mV apart, while the reset line fell. The pair was left a few mV apart in the direction of the previous decision (scratch copy of the decision deck, slow_cold). 4 um precharge devices removed it (0.807 ns, 2.0 mV between the nodes). The first cut's smaller FP and FN recharge in time with 1 um.
 
 Decision bench drive flipped by the reset's leftover difference
-   The decision bench scaled its band drive from one conversion and took whatever difference the reset left for gain. At slow_cold with design a that flipped the sign of the drive, so the comparator saw -1.2 mV instead of +2 mV. The bench now calibrates from two conversions of opposite sign, separating gain from the leftover difference, and repeats the correction once with the flags already toggling. vdiff_mv prints the difference actually applied, 2.000 mV at every corner on the drawn core.
+   The decision bench scaled its band drive from one conversion and took whatever difference the reset left for gain. At slow_cold with design a that flipped the sign of the drive, so the comparator saw -1.2 mV instead of +2 mV. The bench now calibrates from two conversions of opposite sign, separating gain from the leftover difference, and repeats the correction once with the flags already toggling. vdiff_mv prints the difference actually applied, 1.999 to 2.000 mV at every corner on the drawn core (CI run of 2026-12-23), and a run whose applied difference leaves 1.9 to 2.1 mV now reads a whole window, so a drive that misses cannot time another input as a met figure.
 
 Reset, outputs and hold
 ~~~~~~~~~~~~~~~~~~~~~~~
