@@ -355,7 +355,8 @@ end
 * measured run
 * delay_ns runs from CMP and clk_to_flag_ns from the CLK pin. hold_margin_ns is the time from
 * the last flag of a conversion crossing VDD/2 to the fall of CMP, and timeout_margin_ns is how
-* far the time-out expires behind done.
+* far the time-out expires behind done. flag_hold_ns is the earliest that any flag moves after the
+* CLK pin, since the latch is cleared early in each conversion.
 let tstop = 7*period - 0.3n
 tran 10p $&tstop
 let worst = 0
@@ -364,6 +365,7 @@ let smallest = 1
 let largest = -1
 let hold_margin = period
 let timeout_margin = period
+let flag_hold = period
 let k = 3
 while k <= 6
   meas tran edge when v(cmp)=$&supply/2 rise=$&k
@@ -397,6 +399,10 @@ while k <= 6
     end
     if delay > latest
       let latest = delay
+    end
+    meas tran moved when v(flag$f)=$&supply/2 cross=1 td=$&pin_edge
+    if moved - pin_edge < flag_hold
+      let flag_hold = moved - pin_edge
     end
     meas tran late_pin integ v(wrong$f) from=$&pin_edge to=$&window_end
     let delay_pin = late_pin
@@ -441,10 +447,12 @@ let vdiff_mv = smallest*1e3
 let clk_to_flag_ns = worst_pin*1e9
 let hold_margin_ns = hold_margin*1e9
 let timeout_margin_ns = timeout_margin*1e9
+let flag_hold_ns = flag_hold*1e9
 echo "delay_ns = $&delay_ns"
 echo "clk_to_flag_ns = $&clk_to_flag_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "timeout_margin_ns = $&timeout_margin_ns"
+echo "flag_hold_ns = $&flag_hold_ns"
 echo "vdiff_mv = $&vdiff_mv"
 echo "core_energy_pj = $&energy"
 .endc

@@ -39,6 +39,9 @@ These are the three recorded attempts on the threshold rows in this revision: de
 
 The first cut's pair is now drawn as eight 3 um / 0.5 um devices a side in two common-centroid rows, which has the same area and mismatch as its four 6 um devices.
 
+Offset of the drawn comparator
+   The threshold rows read 1.08 to 1.40 units on the drawn core against 0.69 to 0.77 on the schematic (mismatch bench, typical, 30 samples, CI run of 2026-12-23). The offset bench with one comparator's extracted loads added by hand to its schematic (scratch copies, 8 samples, typical) puts all of the increase on FP and FN. Their wiring, 16 fF a node with 3.7 fF of it between the two, raised the offset sigma about 1.5 times, and the coupling between FP and FN alone 1.25 times, while the wiring of the outputs, the tail and the latch left it unchanged. The first stage builds its differential charge against twice the FP-FN coupling, and its gain is only about 3 when the latch takes over. Shielding the FP and FN tracks of the input rows from each other is the layout step this points to, but it cannot close the rows, since the schematic alone is three times over.
+
 Precharge too weak for the larger first stage
    With design a at slow_cold, dcm 0, the decision bench read 2.5 ns (no right decision). FP and FN recharge through 1 um PMOS devices, and with sixteen input drains and the larger hold devices on them they were still rising 1 ns after CMP fell, 70 mV apart, while the reset line fell. The pair was left a few mV apart in the direction of the previous decision (scratch copy of the decision deck, slow_cold). 4 um precharge devices removed it (0.807 ns, 2.0 mV between the nodes). The first cut's smaller FP and FN recharge in time with 1 um.
 
@@ -57,8 +60,11 @@ CMP path and the hold cell
 Equalizing reset and the booster delay
    One 2 to 10 um equalizer a flag with 4 to 20 um common-mode switches was tried on a scratch reset bench (eight nodes of 25 units, bands behind 500 ohm, VRST behind 20 ohm). The common-mode time constant does not fall below about 0.30 ns at slow, because the band lines and the shared VRST source set it, so the switches were cut from 2 x 8 um to one 8 um a node, with a 4 um equalizer. The reset line costs 0.59 pJ a conversion against 1.02 pJ (energy bench, typical, drawn core). The boosted line conducts only from about 0.7 ns after RST rises, because the booster precharges its line before the kick, and a shorter precharge left the line at 0.42 V (scratch booster deck, slow_cold). At 250 MS/s and slow this leaves about 0.4 ns of reset, so function_250 stays short there.
 
+Falling flag late on the drawn core
+   The NAND latch set its flag pin in one stage, but a reset took two, and the second was the stacked pull-down of the nand2_2 on the pin's 20 fF load and its wire. At slow, 2 mV, dcm -0.2 the comparator outputs crossed VDD/2 0.42 ns after CMP, the inverters took 0.12 ns, a set reached the pin 0.12 ns later and a reset 0.26 ns later, so CLK to flag read 1.018 ns, and function_corners read 231 of 256 at slow because the same late falls came after CLK + 0.9 ns (drawn core, CI run of 2026-12-23). The schematic core gave 0.842 ns, and the extracted wire loads of the outputs, the latch and CMP account for the rest. Two nand2_2 in parallel on the pin gained 34 ps, a buffer behind an internal latch node added about 0.1 ns to the set path, and wider second-stage devices gained under 30 ps (scratch copies of the decision deck, slow, schematic core with the extracted wire loads added by hand). The latch is now cleared early in every conversion instead: a nand2b in each slice holds the latch's third reset input low from the rise of CMP until that slice's detect goes high, and a set wins over it. A flag that has to fall does so about 0.6 ns after CLK at slow, and only a rising flag waits for the decision. CLK to flag became 0.875 ns at slow (dcm -0.2) and the macro read 256 of 256 at slow (drawn core, signoff sim runs of 2026-12-23). The flag now moves earlier in each conversion, 0.268 ns after CLK at fast, and the flag_hold row holds that to the 0.2 ns that the pin table gives the flag's reader.
+
 Time-out on a balanced comparator
-   With both inputs of comparator 0 on one node (time-out bench), the first-cut comparator on the drawn core resolved its own residual asymmetry 13 ps before the time-out in two of four conversions at slow_cold, and the time-out ended the hold in the other two. At typical, slow and fast it resolved before the time-out in every conversion. The other three flags were right in all 12 decisions at every corner. The timeout_acted row asks for the time-out in all four conversions, so it stays open.
+   With both inputs of comparator 0 on one node (time-out bench), the first-cut comparator on the drawn core resolved its own residual asymmetry 13 ps before the time-out in two of four conversions at slow_cold, and the time-out ended the hold in the other two. At typical, slow and fast it resolved before the time-out in every conversion. The other three flags were right in all 12 decisions at every corner. With the latch cleared early (below), the time-out ended the hold in all four conversions at slow_cold, 15 ps ahead of the comparator's own resolution (timeout bench, drawn core, signoff sim run of 2026-12-23), so timeout_acted is met there, but with little margin.
 
 Front end
 ~~~~~~~~~
@@ -138,13 +144,21 @@ The energy bench runs the macro deck with every block of the top cell on a suppl
      - 0.262
      - 0.869
      - 4.742 pJ, 0.948 mW
+   * - latch cleared early, drawn
+     - 2.435
+     - 0.591
+     - 0.411
+     - 0.395
+     - 0.262
+     - 0.897
+     - 4.991 pJ, 0.998 mW
 
-The bootstrapped band gates saved 0.16 pJ and the equalizing reset 0.39 pJ, but the detect, the NAND latches and the stronger CMP drivers that the CLK-to-flag row needed cost 0.25 pJ, and the drawn core's wiring (648 fF in all, 46 fF on CMP) adds 0.55 pJ in the core and phase_gen. A single bootstrapped gate takes 0.036 to 0.042 pJ for sizes from 4 um with an 8 um capacitor to 5 um with 10 um (scratch one-gate deck, typical), so shrinking them has little to give. The remaining candidates are the neutralizing capacitors on CMPD, the delay cells of the time-out, and a booster that does not precharge its line before the kick.
+The bootstrapped band gates saved 0.16 pJ and the equalizing reset 0.39 pJ, but the detect, the NAND latches and the stronger CMP drivers that the CLK-to-flag row needed cost 0.25 pJ, and the drawn core's wiring (648 fF in all, 46 fF on CMP) adds 0.55 pJ in the core and phase_gen. A single bootstrapped gate takes 0.036 to 0.042 pJ for sizes from 4 um with an 8 um capacitor to 5 um with 10 um (scratch one-gate deck, typical), so shrinking them has little to give. The early clear of the latch that function_corners needed at slow costs 0.25 pJ (energy bench, typical, drawn core, signoff sim run of 2026-12-23): a flag that stays high now falls and rises again in each conversion on its 20 fF load, the clear gate switches every conversion, and CMP carries four more gates and 10 fF more wire. The remaining candidates are the neutralizing capacitors on CMPD, the delay cells of the time-out, and a booster that does not precharge its line before the kick.
 
 Crossings
 ~~~~~~~~~
 
-Each block's shortest bench is run once at the crossings of benches/crossings.toml by `make crossings`, outside CI, on the drawn core (run of 2026-12-23 on the commit that added the drawn core). slow_cold is ss, 1.08 V, -40 C with wcs passives; ff_hot_low is ff, 1.08 V, 125 C with bcs passives; ss_bcs_hot is ss, 1.08 V, 125 C with bcs passives; ff_wcs_cold is ff, 1.32 V, -40 C with wcs passives. The macro itself was not run at the crossings.
+Each block's shortest bench is run once at the crossings of benches/crossings.toml by `make crossings`, outside CI, on the drawn core (run of 2026-12-23 with the latch cleared early; switch, droop and stress read as on the commit that added the drawn core). slow_cold is ss, 1.08 V, -40 C with wcs passives; ff_hot_low is ff, 1.08 V, 125 C with bcs passives; ss_bcs_hot is ss, 1.08 V, 125 C with bcs passives; ff_wcs_cold is ff, 1.32 V, -40 C with wcs passives. The macro itself was not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -157,22 +171,28 @@ Each block's shortest bench is run once at the crossings of benches/crossings.to
      - ff_wcs_cold
    * - decision, delay_ns (worst dcm)
      - 0.9
-     - 0.750
-     - 0.556
-     - 0.826
-     - 0.353
+     - 0.607
+     - 0.444
+     - 0.674
+     - 0.295
    * - decision, clk_to_flag_ns
      - 0.9
-     - 0.958 (missed)
-     - 0.688
-     - 1.015 (missed)
-     - 0.456
+     - 0.824
+     - 0.583
+     - 0.874
+     - 0.403
+   * - decision, flag_hold_ns
+     - at least 0.2
+     - 0.623
+     - 0.392
+     - 0.598
+     - 0.269
    * - decision, hold_margin_ns
      - at least 0
-     - 0.455
-     - 0.296
-     - 0.478
-     - 0.197
+     - 0.626
+     - 0.443
+     - 0.691
+     - 0.284
    * - switch, ron_max_ohm
      - 500
      - 318
@@ -199,24 +219,24 @@ Each block's shortest bench is run once at the crossings of benches/crossings.to
      - -0.0004
    * - kickback, k_normal
      - +/- 0.0025 (held at typical)
+     - 0.0009
+     - 0.0056 (over)
      - 0.0031 (over)
      - 0.0024
-     - 0.0050 (over)
-     - 0.0011
    * - kickback, k_test
      - +/- 0.0025 (held at typical)
-     - 0.0033 (over)
-     - 0.0025 (at the limit)
+     - 0.0036 (over)
+     - 0.0056 (over)
      - 0.0045 (over)
-     - 0.0011
+     - 0.0022
    * - stress, vgs_max_v and vgd_max_v
      - 1.65
-     - 1.360, 1.351
+     - 1.360, 1.349
      - 1.171, 1.178
      - 1.187, 1.191
      - 1.490, 1.475
 
-CLK to flag misses at slow_cold and ss_bcs_hot as it does at slow, and is listed under clk_to_flag. The kick-back constant is over the typical budget at slow_cold and ss_bcs_hot, where the neutralization tuned at typical no longer matches the pair's charge; its cause at those corners was not analyzed. It is listed in signoff/pending as kickback_crossings, because the kick-back row is held at typical while the macro runs at every corner.
+With the latch cleared early, CLK to flag is met at every crossing (0.874 ns at ss_bcs_hot), and the flag's first move after CLK stays above 0.2 ns at ff_wcs_cold. The kick-back constant is over the typical budget at slow_cold (test mode), ff_hot_low and ss_bcs_hot, where the neutralization tuned at typical no longer matches the pair's charge. At typical it reads 0.0020 and 0.0018 after the change, against 0.0016 before, because the clear gates and their wire slow the CMP edge that the neutralization follows; its cause at the crossings was not analyzed further. It is listed in signoff/pending as kickback_crossings, because the kick-back row is held at typical while the macro runs at every corner.
 
 The test trip at slow_cold (trip bench, flag 1) stopped with the normal-mode threshold outside its bracket of +/-0.16 units: flag 1 read high at both ends. With the bootstrapped front end and the first-cut core it gave a gap of 0.00 units and a gain of 1.023 there (schematic core, run of the same day before the core was revised). The cause on the drawn core was not found, and the case is listed in signoff/pending as trip_slow_cold.
 

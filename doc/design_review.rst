@@ -109,8 +109,8 @@ Findings on the first transistor cut
    * - F4
      - Slow, 2 mV: CMP follows CLK by 0.24 ns, so the flag settles about 0.96 ns after the CLK pin.
      - the pin table is not shown true
-     - The decision bench prints the CLK-pin-to-flag time, and CMP is two gates from the pin. The drawn core still reads 1.02 ns at slow, so the row is open.
-     - clk_to_flag at every corner
+     - The decision bench prints the CLK-pin-to-flag time, and CMP is two gates from the pin. On the drawn core the flag's fall through the NAND latch still read 1.02 ns at slow, so each latch is now cleared from the rise of CMP until its comparator has decided, and only a rising flag waits for the decision (0.875 ns at slow). The earlier move of the flag is held to the pin table's hold.
+     - clk_to_flag and flag_hold at every corner, function_corners on the drawn core
    * - F5
      - Fast: the boosted lines were estimated under 1.65 V of gate stress, and no bench printed it.
      - a reliability limit not shown

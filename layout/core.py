@@ -61,11 +61,12 @@ INPUT_ROW = 1
 # standard cells over the rows: (cell, left edge from the axis, mirrored, {pin: (net, way)}),
 # where a pin runs down or up to the next channel, or to the top edge
 CELLS = [
+    ("sg13g2_nand3_1", -8.64, False, {"A": ("FLAG", "up"), "B": ("RESETB", "up"), "C": ("CLEARB", "up"), "Y": ("QB", "up")}),
     ("sg13g2_nand2_2", -6.24, False, {"A": ("SETB", "up"), "B": ("QB", "up"), "Y": ("FLAG", "top")}),
     ("sg13g2_inv_1", -3.36, False, {"A": ("OUTP", "down"), "Y": ("SETB", "up")}),
     ("sg13g2_xor2_1", -1.92, False, {"A": ("SETB", "up"), "B": ("RESETB", "up"), "X": ("DECIDED", "up")}),
     ("sg13g2_inv_1", 1.92, True, {"A": ("OUTN", "down"), "Y": ("RESETB", "up")}),
-    ("sg13g2_nand2_2", 3.36, True, {"A": ("RESETB", "up"), "B": ("FLAG", "up"), "Y": ("QB", "up")}),
+    ("sg13g2_nand2b_1", 3.36, True, {"A_N": ("DECIDED", "up"), "B": ("CMP", "up"), "Y": ("CLEARB", "up")}),
 ]
 
 # gates that join the slices, centred on a slice boundary in the cell row, as (cell, boundary,
@@ -79,8 +80,8 @@ JOINS = [
 ]
 JOIN_REACH = 11.6
 
-# nor2_2's B pin lies under its Y pin, so B leaves sideways in Metal2 before it turns up
-JOG = {("sg13g2_nor2_2", "B"): 0.6}
+# pins that lie under another pin of their cell leave sideways in Metal2 before they turn up
+JOG = {("sg13g2_nor2_2", "B"): 0.6, ("sg13g2_nand3_1", "A"): 0.6}
 
 # M2 tracks of the channels, from the bottom; channel k lies under row k and the last two
 # under and over the cells. NET< and NET> are the left and right pieces of a track,
@@ -98,7 +99,7 @@ CHANNELS = [
     [["VSS"], ["TAIL"], ["CMPD"], ["VSS.a"], ["OUTP<", "OUTN>"], ["OUTN<", "OUTP>"], ["VSS.b"],
      ["CMP"], ["VSS.c"], ["CMPB"]],
     [["VDD"], ["TOP"], ["CMPD"], ["FP<", "FN>"], ["OUTP<", "OUTN>"]],
-    [["QB"], ["SETB"], ["RESETB"], ["DECIDED"], ["FLAG"]],
+    [["QB"], ["SETB"], ["RESETB"], ["DECIDED"], ["FLAG"], ["CLEARB"], ["CMP"]],
 ]
 GLOBAL = ["VSS", "VDD", "CMP", "CMPB", "RSTH", "VRST"]
 
@@ -109,7 +110,7 @@ SPINE = {"CMP": 4, "CMPB": 4}
 COLUMNS = {
     "P": [-3.9], "FP": [-2.1], "OUTP": [-2.89, 1.5],
     "TAIL": [-3.3, 3.3], "CMPD": [-4.5, 4.5],
-    "VSS": [-11.4], "VDD": [10.3], "CMP": [-10.8], "CMPB": [10.8],
+    "VSS": [-11.4], "VDD": [10.3], "CMP": [9.3], "CMPB": [10.8],
 }
 PAIRS = {"P": "N", "FP": "FN", "OUTP": "OUTN"}
 SWAP = dict(PAIRS)
@@ -182,6 +183,13 @@ class Drawing:
         across, along = (0.2, 0.72) if slim else (0.4, 0.4)
         self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.box("Metal2", x - across / 2, y - along / 2, x + across / 2, y + along / 2, net)
+        self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal3", x - 0.1, y - 0.15, x + 0.1, y + 0.15, net)
+
+    def jog(self, x, y, step, net):
+        self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal2", min(x, x + step) - 0.145, y - 0.1, max(x, x + step) + 0.145, y + 0.1, net)
+        x += step
         self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.box("Metal3", x - 0.1, y - 0.15, x + 0.1, y + 0.15, net)
 
@@ -342,9 +350,14 @@ class Slice:
                 centre = centres[pin]
                 x = snap(origin - centre.x if mirror else origin + centre.x)
                 y = snap(self.cells_y + centre.y)
-                slim = any(abs(other.x - centre.x) < 0.61 and abs(other.y - centre.y) < 0.61
-                           for name, other in centres.items() if name != pin)
-                drawing.pin_via(x, y, net, slim)
+                jog = JOG.get((name, pin), 0.0) * (-1 if mirror else 1)
+                if jog:
+                    drawing.jog(x, y, jog, net)
+                    x += jog
+                else:
+                    slim = any(abs(other.x - centre.x) < 0.61 and abs(other.y - centre.y) < 0.61
+                               for other_pin, other in centres.items() if other_pin != pin)
+                    drawing.pin_via(x, y, net, slim)
                 if way == "top":
                     drawing.wire("Metal3", x, y, x, self.height, net)
                     self.ports.append((net, x, self.height))
@@ -524,11 +537,8 @@ def main(path):
             x, y = snap(origin - centre.x if mirror else origin + centre.x), snap(part.cells_y + centre.y)
             jog = JOG.get((name, pin), 0.0) * (-1 if mirror else 1)
             if jog:
-                drawing.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                drawing.box("Metal2", min(x, x + jog) - 0.145, y - 0.1, max(x, x + jog) + 0.145, y + 0.1, net)
+                drawing.jog(x, y, jog, net)
                 x += jog
-                drawing.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                drawing.box("Metal3", x - 0.1, y - 0.15, x + 0.1, y + 0.15, net)
             else:
                 drawing.pin_via(x, y, net, True)
             if flag is not None:

@@ -7,10 +7,10 @@ XC2 P2 N2 CMP CMPB S2 R2 VDD VSS comparator
 XC3 P3 N3 CMP CMPB S3 R3 VDD VSS comparator
 
 * latches
-XL0 S0 R0 FLAG0 DECIDED0 VDD VSS sr_latch
-XL1 S1 R1 FLAG1 DECIDED1 VDD VSS sr_latch
-XL2 S2 R2 FLAG2 DECIDED2 VDD VSS sr_latch
-XL3 S3 R3 FLAG3 DECIDED3 VDD VSS sr_latch
+XL0 S0 R0 CMP FLAG0 DECIDED0 VDD VSS sr_latch
+XL1 S1 R1 CMP FLAG1 DECIDED1 VDD VSS sr_latch
+XL2 S2 R2 CMP FLAG2 DECIDED2 VDD VSS sr_latch
+XL3 S3 R3 CMP FLAG3 DECIDED3 VDD VSS sr_latch
 
 * completion detect
 XJ01 pending01 DECIDED0 DECIDED1 VDD VSS sg13g2_nand2_1

@@ -1,4 +1,4 @@
-.subckt sr_latch OUTP OUTN FLAG DECIDED VDD VSS
+.subckt sr_latch OUTP OUTN CMP FLAG DECIDED VDD VSS
 
 * output inverters
 * the only load on the comparator outputs
@@ -6,10 +6,14 @@ XIP setb OUTP VDD VSS sg13g2_inv_1
 XIN resetb OUTN VDD VSS sg13g2_inv_1
 
 * nand latch
-* the flag pin hangs on the latch node itself, so that a set reaches it in one stage. Both
-* gates are the same cell, so the two inverters see the same pin.
+* A set reaches the flag pin on the latch node in one stage. A reset takes two, and the
+* second one is a stacked pull-down on the pin's load, so the latch is cleared early in
+* every conversion instead: clearb is low from the rise of cmp until the comparator has
+* decided, and a set wins over it. The pin keeps the last flag until cmp rise plus about
+* 0.25 ns at fast.
 XQ FLAG setb qb VDD VSS sg13g2_nand2_2
-XQB qb resetb FLAG VDD VSS sg13g2_nand2_2
+XQB qb FLAG resetb clearb VDD VSS sg13g2_nand3_1
+XC clearb DECIDED CMP VDD VSS sg13g2_nand2b_1
 
 * decision detect
 * high only once the outputs differ. While both outputs climb together, or stay balanced in a

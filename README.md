@@ -13,51 +13,52 @@ Nensign is a charge-domain material-labeling macro for IHP SG13G2. Each clock it
                   ^------------------------------- DONE -----------------------------'
 ```
 
-Each comparator output drives one minimum inverter, and the inverters set a NAND latch and an XOR that tells that the comparator has decided. The four XORs joined over the slices end the hold: CMP falls and RST rises once every flag is latched, with a kit delay chain as a time-out. The nodes are reset by one equalizing switch a flag and a switch to VRST a node, all on one boosted line. Each band's input gate is a bootstrapped NMOS whose gate sits about VDD above the input.
+Each comparator output drives one minimum inverter, and the inverters set a NAND latch and an XOR that tells that the comparator has decided. Each latch is cleared from the rise of CMP until its comparator has decided, and a set wins over the clear, so only a rising flag waits for the decision. The four XORs joined over the slices end the hold: CMP falls and RST rises once every flag is latched, with a kit delay chain as a time-out. The nodes are reset by one equalizing switch a flag and a switch to VRST a node, all on one boosted line. Each band's input gate is a bootstrapped NMOS whose gate sits about VDD above the input.
 
 ## Results
 
-The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. The figures come from the CI run of 2026-12-23 (`.ci/run` in a fresh clone: 72 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending, 3328 s of wall time on eight cores shared with the crossing runs), which repeated the figures of the verification runs made the same day with one `signoff sim` per bench. "Schematic core" marks a figure with the core's schematic, run the same day.
+The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "sim" come from the `signoff sim` runs of 2026-12-23 on the drawn core with the latch cleared early (one bench at one corner a run, as the Makefile's `sim` target does). Figures marked "CI" come from the CI run of 2026-12-23 before that change (`.ci/run` in a fresh clone: 72 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml), on benches that the change does not touch or, for the threshold and offset rows, on the same comparator. "Schematic core" marks a figure with the core's schematic, run the same day.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| function_typical, flags correct at 200 MS/s | at least 256 | 256 | typical | met |
-| function_corners, flags correct at 200 MS/s | at least 256 | 256, 231, 256, 256 | typical, slow, slow_cold, fast | missed at slow, pending (256 at every corner with the schematic core) |
-| decision_time, CMP to latched flag with 2 mV | at most 0.9 ns | 0.828 ns (dcm = -0.2) | slow | met |
-| clk_to_flag, CLK pin to latched flag with 2 mV (project row) | at most 0.9 ns | 1.018 ns (dcm = -0.2) | slow | missed, pending (0.852 ns with the schematic core) |
-| hold_margin, flag latched to the fall of CMP (project row) | at least 0 | 0.197 ns | fast | met |
-| timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 at every corner | all four | met |
-| timeout_acted, conversions ended by the time-out (project row) | at least 4 | 2 | slow_cold | missed, pending |
-| threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.40, 1.18, 1.25, 1.08 | typical | missed, pending (0.77, 0.71, 0.73, 0.69 with the schematic core) |
-| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.260 units | typical | missed, pending (the bench measures the comparator's schematic) |
-| test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.01 (flag 0), 0.00 (flags 1 to 3) | typical | met |
-| test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 1.0000 to 1.0001 | typical | met |
-| power, VDD at 200 MS/s | at most 0.8 mW | 0.948 mW | typical | missed, pending (0.847 mW with the schematic core) |
-| input_charge, from the eight VIN pins | reported | 0.459 pC a conversion | typical | reported |
-| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 256, 173, 199, 256 | typical, slow, slow_cold, fast | missed at slow and slow_cold |
+| function_typical, flags correct at 200 MS/s | at least 256 | 256 (sim) | typical | met |
+| function_corners, flags correct at 200 MS/s | at least 256 | 256 at every corner (sim) | typical, slow, slow_cold, fast | met (231 at slow before the early clear, CI) |
+| decision_time, CMP to latched flag with 2 mV | at most 0.9 ns | 0.675 ns (dcm = -0.2, sim) | slow | met |
+| clk_to_flag, CLK pin to latched flag with 2 mV (project row) | at most 0.9 ns | 0.875 ns (dcm = -0.2, sim) | slow | met (1.018 ns before the early clear, CI) |
+| flag_hold, CLK pin to the first move of a flag (project row) | at least 0.2 ns | 0.268 ns (sim) | fast | met |
+| hold_margin, flag latched to the fall of CMP (project row) | at least 0 | 0.283 ns (sim) | fast | met |
+| timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 (sim) | slow_cold | met |
+| timeout_acted, conversions ended by the time-out (project row) | at least 4 | 4, 15 ps ahead of the comparator (sim) | slow_cold | met |
+| threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.40, 1.18, 1.25, 1.08 (CI) | typical | missed, pending (0.77, 0.71, 0.73, 0.69 with the schematic core) |
+| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.260 units (CI) | typical | missed, pending (the bench measures the comparator's schematic) |
+| test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.01 (flag 0), 0.00 (flags 1 to 3) (CI) | typical | met |
+| test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 1.0000 to 1.0001 (CI) | typical | met |
+| power, VDD at 200 MS/s | at most 0.8 mW | 0.998 mW (sim) | typical | missed, pending (0.948 mW before the early clear, CI; 0.847 mW with the schematic core) |
+| input_charge, from the eight VIN pins | reported | 0.500 pC a conversion (sim) | typical | reported |
+| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 256, 199, 196, 256 (sim) | typical, slow, slow_cold, fast | missed at slow and slow_cold |
 | threshold stretch rows | +/- 0.15 units | as above | typical | missed |
-| switch_ron, band switch R_on from 0.2 to 1.0 V | at most 500 ohm | 318 ohm | slow_cold | met |
+| switch_ron, band switch R_on from 0.2 to 1.0 V | at most 500 ohm | 318 ohm (CI) | slow_cold | met |
 | switch_residual, band residual after a full-scale vector | reported | 0.073 units | slow_cold | reported |
 | t_line_mv, test line off VCM during evaluation, 0.4 V on every band | printed by the switch bench | 54.8 mV (spike at the start of evaluation) | slow_cold | printed, no row |
-| kickback_normal, kickback_test, k per unit of weight imbalance | +/- 0.0025 | 0.0016, 0.0016 | typical | met |
-| float_droop, differential droop over 2.5 ns | +/- 0.3 mV | 0.0004 mV | slow | met |
-| stress_vgs, stress_vgd, gate stress on boosted nets (project rows) | at most 1.65 V | 1.503 V, 1.488 V | fast | met |
+| kickback_normal, kickback_test, k per unit of weight imbalance | +/- 0.0025 | 0.0020, 0.0018 (sim) | typical | met |
+| float_droop, differential droop over 2.5 ns | +/- 0.3 mV | 0.0004 mV (CI) | slow | met |
+| stress_vgs, stress_vgd, gate stress on boosted nets (project rows) | at most 1.65 V | 1.503 V, 1.488 V (CI) | fast | met |
 | stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.171 V, 1.178 V | ff, 1.08 V, 125 C | met |
 | core DRC and LVS (signoff/core.toml) | zero errors, match | 0, match | | met |
-| core area (signoff/core.toml) | | 96.0 x 53.0 um, 5086 um2 | | |
+| core area (signoff/core.toml) | | 96.0 x 54.2 um, 5201 um2 | | |
 | model_agreement, controller_bench, controller_reset, flow_slack, flow_routed | | not built yet | | pending |
 
-VDD energy a conversion, by block (energy bench, typical, drawn core):
+VDD energy a conversion, by block (energy bench, typical, drawn core, sim):
 
 | Block | pJ |
 |---|---|
-| core: comparators, latches and completion detect | 2.21 |
+| core: comparators, latches and completion detect | 2.44 |
 | reset line booster | 0.59 |
 | band and test line boosters | 0.41 |
 | bootstrapped band gates | 0.40 |
 | test_mux | 0.26 |
-| phase_gen | 0.87 |
-| total | 4.74 (0.948 mW) |
+| phase_gen | 0.90 |
+| total | 4.99 (0.998 mW) |
 
 The planted faults are caught: P and N swapped at the comparator of flag 2 in both the schematic and the drawn core (decision_time, 2.5 ns), and a missing via at one input device's gate (LVS of signoff/core.toml). The corner crossings are in doc/design_notes.rst, the open rows with their best figures and reasons in signoff/pending, and the design failures met in doc/design_notes.rst.
 
@@ -73,7 +74,7 @@ The planted faults are caught: P and N swapped at the comparator of flag 2 in bo
 | TVT | input | VCM +/- 0.4 V | test voltage, stable in the same window as VIN |
 | TEST | input | logic | static, high selects test mode |
 | CLK | input | logic, 50 % duty | 200 MHz |
-| FLAG0 to FLAG3 | output | logic | latched flags, valid from CLK rise + 1.02 ns (measured worst, slow, drawn core, 2 mV between the nodes) to the next CLK rise + 0.2 ns; the 0.9 ns of the design target is met at typical, slow_cold and fast |
+| FLAG0 to FLAG3 | output | logic | flags, valid from CLK rise + 0.9 ns (0.875 ns measured worst, slow, drawn core, 2 mV between the nodes) to the next CLK rise + 0.2 ns (a flag first moves 0.268 ns after CLK at fast) |
 | VDD, VSS | supply | 1.08 to 1.32 V | |
 
 FLAGt is high when the dot product of row t of the weight matrix with (VIN - VCM) is positive. With TEST high the bands are held at VCM and the P node's test unit follows TVT, so the trip point TVT - VCM in volts is the flag's threshold error in units.
