@@ -17,32 +17,32 @@ Each comparator output drives one minimum inverter, and the inverters set a NAND
 
 ## Results
 
-The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "sim" come from the `signoff sim` runs of 2026-12-23 on the drawn core with the latch cleared early (one bench at one corner a run, as the Makefile's `sim` target does). Figures marked "CI" come from the CI run of 2026-12-23 before that change (`.ci/run` in a fresh clone: 72 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml), on benches that the change does not touch or, for the threshold and offset rows, on the same comparator. "Schematic core" marks a figure with the core's schematic, run the same day.
+The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-23 on the drawn core with the latch cleared early (`.ci/run` in a fresh clone with an empty HOME: 72 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending, 1838 s of wall time). Figures marked "sim" come from the `signoff sim` runs of the same design the same day (one bench at one corner a run), and the CI run gave the same values where it ran the same bench and corner. Figures marked "before" are from the CI run of the same day before the early clear. "Schematic core" marks a figure with the core's schematic, run the same day.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | function_typical, flags correct at 200 MS/s | at least 256 | 256 (sim) | typical | met |
-| function_corners, flags correct at 200 MS/s | at least 256 | 256 at every corner (sim) | typical, slow, slow_cold, fast | met (231 at slow before the early clear, CI) |
+| function_corners, flags correct at 200 MS/s | at least 256 | 256 at every corner (sim) | typical, slow, slow_cold, fast | met (231 at slow before) |
 | decision_time, CMP to latched flag with 2 mV | at most 0.9 ns | 0.675 ns (dcm = -0.2, sim) | slow | met |
-| clk_to_flag, CLK pin to latched flag with 2 mV (project row) | at most 0.9 ns | 0.875 ns (dcm = -0.2, sim) | slow | met (1.018 ns before the early clear, CI) |
+| clk_to_flag, CLK pin to latched flag with 2 mV (project row) | at most 0.9 ns | 0.875 ns (dcm = -0.2, sim) | slow | met (1.018 ns before) |
 | flag_hold, CLK pin to the first move of a flag (project row) | at least 0.2 ns | 0.268 ns (sim) | fast | met |
 | hold_margin, flag latched to the fall of CMP (project row) | at least 0 | 0.283 ns (sim) | fast | met |
 | timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 (sim) | slow_cold | met |
 | timeout_acted, conversions ended by the time-out (project row) | at least 4 | 4, 15 ps ahead of the comparator (sim) | slow_cold | met |
-| threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.40, 1.18, 1.25, 1.08 (CI) | typical | missed, pending (0.77, 0.71, 0.73, 0.69 with the schematic core) |
+| threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.34, 1.46, 1.57, 1.41 (CI) | typical | missed, pending (1.40, 1.18, 1.25, 1.08 before; 0.77, 0.71, 0.73, 0.69 with the schematic core) |
 | comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.260 units (CI) | typical | missed, pending (the bench measures the comparator's schematic) |
 | test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.01 (flag 0), 0.00 (flags 1 to 3) (CI) | typical | met |
 | test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 1.0000 to 1.0001 (CI) | typical | met |
-| power, VDD at 200 MS/s | at most 0.8 mW | 0.998 mW (sim) | typical | missed, pending (0.948 mW before the early clear, CI; 0.847 mW with the schematic core) |
-| input_charge, from the eight VIN pins | reported | 0.500 pC a conversion (sim) | typical | reported |
+| power, VDD at 200 MS/s | at most 0.8 mW | 0.998 mW (CI) | typical | missed, pending (0.948 mW before; 0.847 mW with the schematic core) |
+| input_charge, from the eight VIN pins | reported | 0.500 pC a conversion (CI) | typical | reported |
 | function_250, flags correct at 250 MS/s (stretch) | at least 256 | 256, 199, 196, 256 (sim) | typical, slow, slow_cold, fast | missed at slow and slow_cold |
 | threshold stretch rows | +/- 0.15 units | as above | typical | missed |
 | switch_ron, band switch R_on from 0.2 to 1.0 V | at most 500 ohm | 318 ohm (CI) | slow_cold | met |
 | switch_residual, band residual after a full-scale vector | reported | 0.073 units | slow_cold | reported |
 | t_line_mv, test line off VCM during evaluation, 0.4 V on every band | printed by the switch bench | 54.8 mV (spike at the start of evaluation) | slow_cold | printed, no row |
 | kickback_normal, kickback_test, k per unit of weight imbalance | +/- 0.0025 | 0.0020, 0.0018 (sim) | typical | met |
-| float_droop, differential droop over 2.5 ns | +/- 0.3 mV | 0.0004 mV (CI) | slow | met |
-| stress_vgs, stress_vgd, gate stress on boosted nets (project rows) | at most 1.65 V | 1.503 V, 1.488 V (CI) | fast | met |
+| float_droop, differential droop over 2.5 ns | +/- 0.3 mV | 0.0005 mV (CI) | slow | met |
+| stress_vgs, stress_vgd, gate stress on boosted nets (project rows) | at most 1.65 V | 1.499 V, 1.490 V (CI) | fast | met |
 | stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.171 V, 1.178 V | ff, 1.08 V, 125 C | met |
 | core DRC and LVS (signoff/core.toml) | zero errors, match | 0, match | | met |
 | core area (signoff/core.toml) | | 96.0 x 54.2 um, 5201 um2 | | |
