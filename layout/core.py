@@ -107,6 +107,8 @@ GLOBAL = ["VSS", "VDD", "CMP", "CMPB", "RSTH", "VRST"]
 SPINE = {"CMP": 4, "CMPB": 4}
 
 # M3 columns, x from the axis; a column joins the pieces of its net on its own side
+# CMP climbs to the clear gates over the cells at +9.3, clear of the join cells that sit on the
+# slice edges and of every P or N track, so it couples equally into both halves of the comparator
 COLUMNS = {
     "P": [-3.9], "FP": [-2.1], "OUTP": [-2.89, 1.5],
     "TAIL": [-3.3, 3.3], "CMPD": [-4.5, 4.5],

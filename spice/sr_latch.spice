@@ -9,8 +9,8 @@ XIN resetb OUTN VDD VSS sg13g2_inv_1
 * A set reaches the flag pin on the latch node in one stage. A reset takes two, and the
 * second one is a stacked pull-down on the pin's load, so the latch is cleared early in
 * every conversion instead: clearb is low from the rise of cmp until the comparator has
-* decided, and a set wins over it. The pin keeps the last flag until cmp rise plus about
-* 0.25 ns at fast.
+* decided, and a set wins over it. The pin keeps the last flag until about 0.27 ns after
+* the clk pin at fast, which the flag_hold row holds to 0.2 ns.
 XQ FLAG setb qb VDD VSS sg13g2_nand2_2
 XQB qb FLAG resetb clearb VDD VSS sg13g2_nand3_1
 XC clearb DECIDED CMP VDD VSS sg13g2_nand2b_1
