@@ -4,7 +4,7 @@ CORNER ?= typical
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim test ci pytest signoff pending layout crossings model-params tester model-check rate-sweep
+.PHONY: all netlist sim test ci pytest signoff pending layout crossings model-params model-check controller flow tester rate-sweep reference-sweep
 
 all: netlist
 
@@ -23,7 +23,8 @@ signoff: netlist layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: pytest layout
+# the controller bench runs the real-number model on the parameters of this step
+test: pytest layout model-params
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=$$?; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -42,5 +43,40 @@ layout:
 	mkdir -p build/layout
 	$${PYTHON_EXE:-python3} layout/core.py build/layout/core.gds
 
-model-params tester model-check rate-sweep:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+# The model bench stops once its parameters are written, so signoff sim reports model_agreement as
+# not measured and exits 1. The bench writes the include only after every parameter run has passed,
+# so the include's presence is what decides.
+model-params: netlist layout
+	rm -rf build/model/sim-$(CORNER) build/model/params_$(CORNER).svh
+	-MODEL_STAGE=params MODEL_JOBS=$(JOBS) signoff sim signoff/nensign.toml model --corner $(CORNER) -j 1 --out build/model/sim-$(CORNER)
+	@test -f build/model/sim-$(CORNER)/spec/model/$(CORNER)/params_$(CORNER).svh || \
+	  { echo "make $@: the model bench wrote no parameters; see build/model/sim-$(CORNER)/spec/model/$(CORNER)" >&2; exit 1; }
+	cp build/model/sim-$(CORNER)/spec/model/$(CORNER)/params_$(CORNER).svh build/model/params_$(CORNER).svh
+	$(PYTHON) model/write_weights.py $(W) build/model/weights.svh
+
+model-check:
+	$(PYTHON) model/check.py --corner $(CORNER) --weights $(W)
+	$(PYTHON) model/plot_error_rate.py build/model/flag_error_rate_$(CORNER).csv doc/flag_error_rate.png
+
+controller:
+	sh tb/run.sh
+	sh tb/scan.sh build/controller
+
+flow:
+	sh flow/run.sh
+
+# counts of the controller around the real-number model at typical, rising and falling TVT;
+# tb/scan.sh needs the model's parameters from make model-params CORNER=typical
+tester:
+	sh tb/scan.sh build/tb
+	$(PYTHON) -m tester build/tb/scan_rising.txt build/tb/scan_falling.txt
+
+# the macro at 150 to 300 MS/s, outside CI, two runs at a time
+rate-sweep: netlist layout
+	$(PYTHON) benches/macro_sweep.py rate --jobs 2
+	$(PYTHON) doc/sweep_plots.py rate
+
+# the macro with VCM or VRST through a larger source resistance, outside CI, two runs at a time
+reference-sweep: netlist layout
+	$(PYTHON) benches/macro_sweep.py reference --jobs 2
+	$(PYTHON) doc/sweep_plots.py reference

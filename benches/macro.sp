@@ -3,6 +3,8 @@ Nensign macro on the reference vectors
 .param vdd=1.2
 .param vcm=0.6
 .param vrst=0.85
+.param rsource_vcm=20
+.param rsource_vrst=20
 
 .include ../spice/nensign.spice
 .include macro_stimulus.inc
@@ -10,9 +12,9 @@ Nensign macro on the reference vectors
 * supplies and references
 Vdd vdd 0 {vdd}
 Vvcm vcm_source 0 {vcm}
-Rvcm vcm_source vcm 20
+Rvcm vcm_source vcm {rsource_vcm}
 Vvrst vrst_source 0 {vrst}
-Rvrst vrst_source vrst 20
+Rvrst vrst_source vrst {rsource_vrst}
 
 * inputs
 Rvin0 vin0_source vin0 500

@@ -42,6 +42,8 @@ The first cut's pair is now drawn as eight 3 um / 0.5 um devices a side in two c
 Offset of the drawn comparator
    The threshold rows read 1.08 to 1.40 units on the drawn core against 0.69 to 0.77 on the schematic (mismatch bench, typical, 30 samples, CI run of 2026-12-23). The offset bench with one comparator's extracted loads added by hand to its schematic (scratch copies, 8 samples, typical) puts all of the increase on FP and FN. Their wiring, 16 fF a node with 3.7 fF of it between the two, raised the offset sigma about 1.5 times, and the coupling between FP and FN alone 1.25 times, while the wiring of the outputs, the tail and the latch left it unchanged. The first stage builds its differential charge against twice the FP-FN coupling, and its gain is only about 3 when the latch takes over. Shielding the FP and FN tracks of the input rows from each other is the layout step this points to, but it cannot close the rows, since the schematic alone is three times over.
 
+   With the latch cleared early the CI run read 1.34 to 1.57 units, against 1.08 to 1.40 before it. Ten samples of each design at the same seeds (mismatch bench, typical, signoff sim runs of 2026-12-23, the earlier design from a worktree of its commit) show that the seeds do not draw the same devices once cells are added: the 40 sample thresholds of the two designs are uncorrelated (r = -0.06). The pooled sigma is 0.49 units with the clear and 0.41 before it, a ratio of 1.19 against a standard error of about 0.16 for the ratio at these counts, so the shift cannot be told from sampling scatter.
+
 Precharge too weak for the larger first stage
    With design a at slow_cold, dcm 0, the decision bench read 2.5 ns (no right decision). FP and FN recharge through 1 um PMOS devices, and with sixteen input drains and the larger hold devices on them they were still rising 1 ns after CMP fell, 70 mV apart, while the reset line fell. The pair was left a few mV apart in the direction of the previous decision (scratch copy of the decision deck, slow_cold). 4 um precharge devices removed it (0.807 ns, 2.0 mV between the nodes). The first cut's smaller FP and FN recharge in time with 1 um.
 
@@ -236,9 +238,52 @@ Each block's shortest bench is run once at the crossings of benches/crossings.to
      - 1.187, 1.191
      - 1.490, 1.475
 
-With the latch cleared early, CLK to flag is met at every crossing (0.874 ns at ss_bcs_hot), and the flag's first move after CLK stays above 0.2 ns at ff_wcs_cold. The kick-back constant is over the typical budget at slow_cold (test mode), ff_hot_low and ss_bcs_hot, where the neutralization tuned at typical no longer matches the pair's charge. At typical it reads 0.0020 and 0.0018 after the change, against 0.0016 before, because the clear gates and their wire slow the CMP edge that the neutralization follows; its cause at the crossings was not analyzed further. It is listed in signoff/pending as kickback_crossings, because the kick-back row is held at typical while the macro runs at every corner.
+With the latch cleared early, CLK to flag is met at every crossing (0.874 ns at ss_bcs_hot), and the flag's first move after CLK stays above 0.2 ns at ff_wcs_cold. The kick-back constant is over the typical budget at slow_cold (test mode), ff_hot_low and ss_bcs_hot, where the neutralization tuned at typical no longer matches the pair's charge. At typical it reads 0.0020 and 0.0018 after the change, against 0.0016 before, because the clear gates and their wire slow the CMP edge that the neutralization follows; its cause at the crossings was analyzed with the model bench's parameter stage (signoff sim of benches/crossings.toml at each crossing, 2026-12-23), which bisects the comparator's own offset on the decision bench's core and takes k net of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Comparator offset
+     - Net k, normal
+     - Net k, test
+   * - slow_cold
+     - 0.49 mV
+     - 0.0003
+     - -0.0028
+   * - ff_hot_low
+     - 1.01 mV
+     - -0.0015
+     - -0.0015
+   * - ss_bcs_hot
+     - 0.86 mV
+     - -0.0002
+     - -0.0071
+
+The kick-back bench divides flag 1's whole threshold by its imbalance of 8 units, so the offset alone reads as 0.0018 to 0.0038 there. Net of it, normal-mode kick-back is within the budget at every crossing, and what is left over the budget is the test mode at slow_cold and at ss_bcs_hot. It is listed in signoff/pending as kickback_crossings, because the kick-back row is held at typical while the macro runs at every corner.
 
 The test trip at slow_cold (trip bench, flag 1) stopped with the normal-mode threshold outside its bracket of +/-0.16 units: flag 1 read high at both ends. With the bootstrapped front end and the first-cut core it gave a gap of 0.00 units and a gain of 1.023 there (schematic core, run of the same day before the core was revised). The cause on the drawn core was not found, and the case is listed in signoff/pending as trip_slow_cold.
+
+Model and logic
+---------------
+
+Decision time read with a flag already high
+   The model bench first timed each decision after one of the same sign, and read tau as 33 ps and the CLK-to-flag time at 2 mV as 0.537 ns (model bench, typical, drawn core). With the early clear such a flag falls and rises again within the conversion, while the model moves a flag only when it changes. The bench now puts a -8 mV conversion before each timed one and measures the rise from low, which gives 22 ps and 0.549 ns.
+
+Kick-back figure carries the comparator's offset
+   The kick-back bench divides flag 1's whole threshold by its imbalance of 8 units, so the comparator's own offset of +0.495 mV (0.015 units, model bench, typical) reads as k = 0.0018 in both modes. The model bench subtracts the offset it bisects on the decision bench's core and finds k = 0.00029 units per unit in both modes. The kick-back row is still held on the kick-back bench's figure, which bounds the sum. The crossings' kick-back figures were not split this way.
+
+Unknown-output check in Icarus
+   `$isunknown` returned 1 for a concatenation of known zero bits in Icarus 13, so the reset test flagged every cycle. The test now reduces the outputs with an XOR and compares the result with 1'bx.
+
+Flag record of the controller bench
+   The bench first kept 65,536 conversions of flags, and the scan bench of 282 frames ran past it, so every tally became unknown. The record is now a ring of 4096 conversions, longer than any frame.
+
+Route violations read from the log
+   A pattern on the detailed router's log line missed "Number of violations = 0." because of its closing period. The flow now reads detailedroute__route__drc_errors from the route step's metrics, and a missing key fails the flow.
+
+Scan steps against the model's noise
+   The model's noise is about 0.005 units, so a 5 mV step put only about two points on each flag's transition, too few for the fit. The scan bench now steps 10 mV over +/-0.35 V and 1 mV within 20 mV of each trip found on the first pass.
 
 First cut: core
 ---------------

@@ -24,7 +24,7 @@ Findings on the first plan
      - When CMP rises the input devices draw about 35 fC from each node. Weight units sit on band lines behind 500 ohm and lag, so a flag with 6 units of imbalance shifts by about 0.07 units and 12 against none by up to 0.5.
      - breaks threshold, test_trip and model_agreement
      - Each comparator input carries a neutralizing device whose channel vanishes on the edge where the input channel forms. Budget k times 12 at most 0.03 units.
-     - kickback bench in both modes (kickback_normal, kickback_test), mismatch and trip benches
+     - kickback bench in both modes (kickback_normal, kickback_test), mismatch and trip benches, and the model bench, which takes k in each mode net of the comparator's own offset
    * - R3
      - At slow the comparator released its channel charge 0.1 ns before the nodes floated, leaving them about 80 mV above VRST, and a PMOS reset switch leaked 40 to 80 mV over the float.
      - breaks function_corners at slow
@@ -34,12 +34,12 @@ Findings on the first plan
      - A symmetric pair gives thresholds near zero in both modes, so a test path of gain 0.5 or a model with the wrong attenuation still agrees.
      - lets a wrong design pass
      - Normal-mode thresholds are bisected on one band around a base vector that puts about 1 unit on the flag. The trip bench prints the test path's gain.
-     - trip bench (test_trip) and its gain goal. The model and the tester are not built yet.
+     - trip bench (test_trip) and its gain goal, model bench (model_agreement: each flag's threshold bisected on one band around its base vector in the model and on the transistors), tester pytest cases with a known offset and a known gain
    * - R5
      - A comparator input device 10 % narrow gives about 0.37 units of offset and still passes function_typical and model_agreement.
      - lets a wrong design pass
      - The width fault is aimed at the threshold rows. The matrix-writer fault, which the model does not see, is aimed at model_agreement.
-     - P and N swapped at one comparator is planted against decision_time. The width and writer faults are listed in signoff/pending.
+     - P and N swapped at one comparator is planted against decision_time, and one weight unit on the neighbouring band against model_agreement (tests/faults/matrix_writer_band.patch). The width fault is listed in signoff/pending.
    * - R6
      - The threshold budget left out the current factor and length spread and the comparator's gate capacitance, and 30 samples scatter sigma by about 13 %.
      - costs the margin of a binding row

@@ -57,7 +57,7 @@ def main():
     axes.set_ylabel("CMP to latched flag (ns)")
     axes.set_ylim(0, 1.0)
     axes.legend(fontsize=7, loc="lower right")
-    axes.set_title("decision time, 2 mV, schematic", fontsize=9)
+    axes.set_title("decision time, 2 mV, drawn core", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/decision_time.png")
 

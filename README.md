@@ -46,7 +46,11 @@ The core is drawn (make layout) and every bench of signoff/nensign.toml simulate
 | stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.171 V, 1.178 V | ff, 1.08 V, 125 C | met |
 | core DRC and LVS (signoff/core.toml) | zero errors, match | 0, match | | met |
 | core area (signoff/core.toml) | | 96.0 x 54.2 um, 5201 um2 | | |
-| model_agreement, controller_bench, controller_reset, flow_slack, flow_routed | | not built yet | | pending |
+| model_agreement, model against transistors, each flag's threshold | at most 0.03 units | 0.010 units (model bench, sim) | typical | met |
+| controller_bench, controller counts against the model's tally | 0 failures | 0 (sim) | model at typical | met |
+| controller_reset, unknown outputs after reset (Icarus) | 0 | 0 (sim) | | met |
+| flow_slack, worst setup and hold slack of the routed controller with a 5 % derate | at least 0 | 0.180 ns, hold at slow (sim) | slow and fast | met |
+| flow_routed, route violations | 0 | 0 (sim) | | met |
 
 VDD energy a conversion, by block (energy bench, typical, drawn core, sim):
 
@@ -60,7 +64,7 @@ VDD energy a conversion, by block (energy bench, typical, drawn core, sim):
 | phase_gen | 0.90 |
 | total | 4.99 (0.998 mW) |
 
-The planted faults are caught: P and N swapped at the comparator of flag 2 in both the schematic and the drawn core (decision_time, 2.5 ns), and a missing via at one input device's gate (LVS of signoff/core.toml). The corner crossings are in doc/design_notes.rst, the open rows with their best figures and reasons in signoff/pending, and the design failures met in doc/design_notes.rst.
+The planted faults are caught: P and N swapped at the comparator of flag 2 in both the schematic and the drawn core (decision_time, 2.5 ns), and a missing via at one input device's gate (LVS of signoff/core.toml). Two more faults were caught by the model and controller benches in copies of the tree while they were built: one weight unit of flag 0 written on band 4 in place of band 3 moves the transistor threshold and not the model's (threshold_gap_units 0.070), and a conversion counter that ends at 255 gives 24 failures on the controller bench. The width fault of one comparator input device is not built, because the threshold rows it is aimed at are open. The datasheet is doc/datasheet.rst, and the recorded clock-rate sweep is doc/rate_sweep.rst. The corner crossings are in doc/design_notes.rst, the open rows with their best figures and reasons in signoff/pending, and the design failures met in doc/design_notes.rst.
 
 ![core layout](doc/core_layout.png) ![comparator slice](doc/core_slice.png)
 
@@ -81,7 +85,7 @@ FLAGt is high when the dot product of row t of the weight matrix with (VIN - VCM
 
 ## Building and testing
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, a Python with the klayout module (`$PYTHON_EXE`, else python3) for the layout, and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which `make test` prints at the end.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, a Python with the klayout module (`$PYTHON_EXE`, else python3) for the layout, Icarus Verilog 13 for the model and the controller's benches, Yosys, OpenROAD and OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME` for the controller's flow, and `signoff`, the project's sign-off tool. The plotting scripts under doc/ and model/ need matplotlib, which CI does not use. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which `make test` prints at the end.
 
 | Command | What it does |
 |---|---|
@@ -89,6 +93,13 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 wit
 | `make layout` | draws the core into build/layout/core.gds with layout/core.py (the GDS is never committed) |
 | `make sim CORNER=slow` | runs the whole macro on the 64 reference vectors at one corner (typical, slow, slow_cold, fast) |
 | `make crossings` | runs each block's shortest bench at the corner crossings of benches/crossings.toml, outside CI, into build/crossings |
+| `make model-params CORNER=typical` | runs the model bench's block simulations at one corner and writes build/model/params_CORNER.svh and build/model/weights.svh |
+| `make model-check` | 10,000 seeded vectors through the model in Icarus, flag error rate against margin in build/model and doc/flag_error_rate.png |
+| `make controller` | the controller's bench and reset test around the model, and its scan files |
+| `make flow` | the controller through the kit's stock OpenROAD flow in `$FLOW_HOME`, into build/flow |
+| `make tester` | the controller around the model in test mode with TVT stepped both ways, then the error-function fit of each flag's counts |
+| `make rate-sweep` | the macro from 150 to 300 MS/s at typical and the slowest crossing, outside CI, recorded in doc/rate_sweep.rst |
+| `make reference-sweep` | the macro with VCM or VRST behind a larger source resistance, outside CI, recorded in doc/reference_sweep.rst |
 | `make test` | builds from source, runs pytest, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what it uses and runs `make test`.
@@ -104,4 +115,9 @@ CI runs `.ci/run`, which installs what it uses and runs `make test`.
 | benches/ | ngspice decks, the search, offset, energy and stress benches, and the crossing corners |
 | tests/ | pytest, the reference vectors (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the configurations (nensign.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | design review and design notes |
+| model/ | the real-number model, its weight include writer and the error-rate check |
+| rtl/ | the scan controller |
+| tb/ | the controller's testbench, reset test and scan-file bench, around the model |
+| flow/ | the controller's OpenROAD flow: configuration, constraints and reports |
+| tester/ | the Python tester: scan-file reader, TVT steps and error-function fit |
+| doc/ | datasheet, design review, design notes, rate and reference sweeps, and the plots |
