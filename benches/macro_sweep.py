@@ -132,6 +132,18 @@ def cell(run):
     return f"{run.correct}, {run.power:.3f} mW"
 
 
+def missed_flags(run):
+    """Missed flags of a run as (same at both reads, differing), from the bench's own lines in its ngspice log."""
+    same = differing = 0
+    for log in run.folder.glob("spec/macro/*/run.log"):
+        for early, late, expected in re.findall(r"flags read ([01 ]+) and ([01 ]+), expected ([01 ]+)", log.read_text()):
+            for first, second, right in zip(early.split(), late.split(), expected.split()):
+                if first != right or second != right:
+                    same += first == second
+                    differing += first != second
+    return same, differing
+
+
 def list_table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -174,6 +186,13 @@ def rate_sweep(jobs, from_logs, resume):
             lines.append(f"At {corner} flags are missed from {RATES[0]} MS/s.")
         else:
             lines.append(f"At {corner} every flag is correct up to {RATES[RATES.index(missed[0]) - 1]} MS/s, and the first miss is at {missed[0]} MS/s.")
+    for corner in RATE_CORNERS:
+        missed = [missed_flags(run) for run in runs if run.corner == corner and not run.fault and run.correct < 256]
+        if missed:
+            same, differing = sum(pair[0] for pair in missed), sum(pair[1] for pair in missed)
+            lines += ["", f"Of the flags missed at {corner}, {same} read the same wrong value at both instants and {differing} "
+                      "changed between them, so the misses are mostly wrong decisions rather than late flags." if same > differing else
+                      f"Of the flags missed at {corner}, {same} read the same wrong value at both instants and {differing} changed between them."]
     lines += ["", ".. image:: rate_sweep.png", ""]
     lines += generated_by("rate", runs, from_logs)
     (ROOT / "doc/rate_sweep.rst").write_text("\n".join(lines) + "\n")
@@ -203,16 +222,22 @@ def reference_sweep(jobs, passes, from_logs, resume):
     out = ROOT / "build/reference-sweep"
     runs = []
 
+    # the period is given, because a row of the macro bench at 250 MS/s would otherwise add a second run
     def batch(wanted):
-        made = [Run(corner, changes, out / "-".join([corner, *(f"{name}{value}" for name, value in changes)] if changes else [corner, "nominal"]))
+        made = [Run(corner, (("tclk", period(200)), *changes), out / "-".join([corner, *(f"{name}{value}" for name, value in changes)] if changes else [corner, "nominal"]))
                 for corner, changes in wanted]
         if len(runs) + len(made) > MOST_RUNS:
             raise SystemExit(f"the reference sweep would take {len(runs) + len(made)} runs, more than {MOST_RUNS}")
         runs.extend(run_all(made, jobs, resume))
 
     def outcome(corner, parameter):
-        points = {NOMINAL_OHM: run for run in runs if run.corner == corner and not run.changes}
-        points |= {run.changes[0][1]: run for run in runs if run.corner == corner and run.changes and run.changes[0][0] == parameter}
+        points = {}
+        for run in runs:
+            changes = {name: value for name, value in run.changes if name in REFERENCES.values()}
+            if run.corner == corner and not changes:
+                points[NOMINAL_OHM] = run
+            elif run.corner == corner and parameter in changes:
+                points[changes[parameter]] = run
         return dict(sorted(points.items()))
 
     if from_logs:

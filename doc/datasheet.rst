@@ -212,12 +212,29 @@ The signed-off corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, w
 Reference impedance
 -------------------
 
-VCM and VRST are driven in every bench by DC sources through 20 ohm. doc/reference_sweep.rst records a sweep of each source's resistance on the macro bench at typical and slow.
+VCM and VRST are driven in every bench by DC sources through 20 ohm. doc/reference_sweep.rst records a sweep of each source's resistance on the macro bench at 200 MS/s, at typical and slow, the other source staying at 20 ohm (`make reference-sweep` in two passes, 10 runs, 2026-12-23, drawn core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Every flag correct up to
+     - First miss
+   * - VCM
+     - 1000 ohm at typical and slow
+     - 5000 ohm (252 and 251 of 256)
+   * - VRST
+     - 5000 ohm at typical and slow
+     - none up to 5000 ohm
+
+VCM must therefore be driven from at most 1000 ohm, and VRST from at most 5000 ohm. The sweep did not refine the VCM break between 1000 and 5000 ohm, nor run VRST beyond 5000 ohm.
+
+.. image:: reference_sweep.png
 
 Clock rate
 ----------
 
-doc/rate_sweep.rst records the macro on the 64 reference vectors from 150 to 300 MS/s at typical and at ss with bcs passives at 125 C, the slowest crossing (`make rate-sweep`, 2026-12-23, drawn core). At typical every flag is correct up to 300 MS/s. At ss with bcs passives at 125 C every flag is correct up to 200 MS/s, and 240, 201, 235 and 183 of 256 are correct at 225, 250, 275 and 300 MS/s. VDD power grows with the rate from 0.751 mW at 150 MS/s to 1.488 mW at 300 MS/s at typical, about 4.97 pJ a conversion.
+doc/rate_sweep.rst records the macro on the 64 reference vectors from 150 to 300 MS/s at typical and at ss with bcs passives at 125 C, the slowest crossing (`make rate-sweep`, 2026-12-23, drawn core). At typical every flag is correct up to 300 MS/s. At ss with bcs passives at 125 C every flag is correct up to 200 MS/s, and 240, 201, 235 and 183 of 256 are correct at 225, 250, 275 and 300 MS/s. Most of those misses read the same wrong value at CLK + 0.9 ns and at the next CLK + 0.15 ns, so they are wrong decisions rather than late flags. VDD power grows with the rate from 0.751 mW at 150 MS/s to 1.488 mW at 300 MS/s at typical, about 4.97 pJ a conversion.
 
 .. image:: rate_sweep.png
 

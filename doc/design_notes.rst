@@ -282,6 +282,15 @@ Flag record of the controller bench
 Route violations read from the log
    A pattern on the detailed router's log line missed "Number of violations = 0." because of its closing period. The flow now reads detailedroute__route__drc_errors from the route step's metrics, and a missing key fails the flow.
 
+Rate margin at ss with bcs passives at 125 C
+   Every flag is correct up to 200 MS/s there, but 240 of 256 at 225 MS/s, 201 at 250, 235 at 275 and 183 at 300 MS/s (`make rate-sweep`, 2026-12-23). Of the 165 missed flags 153 read the same wrong value at both read instants, so they are wrong decisions and not late flags. The shorter phases at those rates leave less time for the band lines and the reset, which is the likely cause, but it was not analysed. At typical every flag is correct up to 300 MS/s.
+
+VCM through 5000 ohm
+   With VCM behind 5000 ohm the macro missed 4 and 5 flags of 256 at typical and slow, mostly flag 1 read low where it should be high (`make reference-sweep`, 2026-12-23). Through 1000 ohm every flag was correct. The dummies and the band gates draw their charge from VCM, so its source impedance acts like the band lines' lag, but the cause was not analysed.
+
+Sweep runs labelled failed
+   The first rate sweep labelled every run failed, because its reader split signoff's summary line on commas where the fields are separated by a comma and a space. The runs themselves were good. The reader was fixed, tested, and the table rebuilt from the saved logs. A reference sweep without an explicit period also ran the 250 MS/s point of the macro bench's stretch row, doubling each run, so the sweep now passes the period.
+
 Scan steps against the model's noise
    The model's noise is about 0.005 units, so a 5 mV step put only about two points on each flag's transition, too few for the fit. The scan bench now steps 10 mV over +/-0.35 V and 1 mV within 20 mV of each trip found on the first pass.
 

@@ -185,3 +185,13 @@ def test_sweep_refines_between_pass_and_miss():
     assert next_ohm({20: Outcome(True), 1000: Outcome(True), 2000: Outcome(False)}) is None
     assert next_ohm({20: Outcome(False), 1000: Outcome(False)}) is None
     assert next_ohm({20: Outcome(True), 100000: Outcome(True)}) is None
+
+
+def test_sweep_counts_missed_flags(tmp_path):
+    from macro_sweep import Run, missed_flags
+
+    log = tmp_path / "ss_bcs_hot-250/spec/macro/ss_bcs_hot_tclk_4n/run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text('"vector 2 missed, flags read 1 1 0 1 and 1 1 0 1, expected 0 0 0 0"\n'
+                   '"vector 7 missed, flags read 0 1 0 0 and 1 1 0 0, expected 1 1 0 0"\n')
+    assert missed_flags(Run("ss_bcs_hot", (), tmp_path / "ss_bcs_hot-250")) == (3, 1)

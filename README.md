@@ -17,7 +17,7 @@ Each comparator output drives one minimum inverter, and the inverters set a NAND
 
 ## Results
 
-The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-23 on the drawn core with the latch cleared early (`.ci/run` in a fresh clone with an empty HOME: 72 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending, 1838 s of wall time). Figures marked "sim" come from the `signoff sim` runs of the same design the same day (one bench at one corner a run), and the CI run gave the same values where it ran the same bench and corner. Figures marked "before" are from the CI run of the same day before the early clear. "Schematic core" marks a figure with the core's schematic, run the same day.
+The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-23 with the model, controller and flow (`.ci/run` in a fresh clone with an empty HOME: exit 0, 139 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and the three planted faults of that configuration caught, 6838 s of wall time with a two-core sweep running beside it). Every figure of the locked rows that it shares with the earlier runs of the day came out the same. Figures marked "sim" come from the `signoff sim` runs of the same design the same day (one bench at one corner a run), and the CI run gave the same values where it ran the same bench and corner. Figures marked "before" are from the CI run of the same day before the early clear. "Schematic core" marks a figure with the core's schematic, run the same day.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -46,11 +46,11 @@ The core is drawn (make layout) and every bench of signoff/nensign.toml simulate
 | stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.171 V, 1.178 V | ff, 1.08 V, 125 C | met |
 | core DRC and LVS (signoff/core.toml) | zero errors, match | 0, match | | met |
 | core area (signoff/core.toml) | | 96.0 x 54.2 um, 5201 um2 | | |
-| model_agreement, model against transistors, each flag's threshold | at most 0.03 units | 0.010 units (model bench, sim) | typical | met |
-| controller_bench, controller counts against the model's tally | 0 failures | 0 (sim) | model at typical | met |
-| controller_reset, unknown outputs after reset (Icarus) | 0 | 0 (sim) | | met |
-| flow_slack, worst setup and hold slack of the routed controller with a 5 % derate | at least 0 | 0.180 ns, hold at slow (sim) | slow and fast | met |
-| flow_routed, route violations | 0 | 0 (sim) | | met |
+| model_agreement, model against transistors, each flag's threshold | at most 0.03 units | 0.010 units (model bench, CI) | typical | met |
+| controller_bench, controller counts against the model's tally | 0 failures | 0 (CI) | model at typical | met |
+| controller_reset, unknown outputs after reset (Icarus) | 0 | 0 (CI) | | met |
+| flow_slack, worst setup and hold slack of the routed controller with a 5 % derate | at least 0 | 0.180 ns, hold at slow (CI) | slow and fast | met |
+| flow_routed, route violations | 0 | 0 (CI) | | met |
 
 VDD energy a conversion, by block (energy bench, typical, drawn core, sim):
 
