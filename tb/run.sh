@@ -41,4 +41,8 @@ frames=$(figure frames "$out/controller.log") || exit 1
 between=$(figure counts_between "$out/controller.log") || exit 1
 unknown=$(figure unknown_outputs "$out/reset.log") || exit 1
 checks=$(figure reset_checks "$out/reset.log") || exit 1
+# a bench that checked nothing must not read as passed
+[ "${frames#frames = }" -gt 0 ] || fail "the controller bench received no frame"
+[ "${between#counts_between = }" -gt 0 ] || fail "no count fell between 0 and 256, so the test-mode frames checked nothing"
+[ "${checks#reset_checks = }" -gt 0 ] || fail "the reset test made no check"
 printf '%s\n' "$frames" "$between" "$failures" "$checks" "$unknown"
