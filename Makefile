@@ -23,9 +23,10 @@ signoff: netlist layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# the controller bench runs the real-number model on the parameters of this step
+# the model and controller benches run on the parameters of this step, so its block simulations run once
 test: pytest layout model-params
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=$$?; done; \
+	echo "== core-seconds"; $(PYTHON) doc/ci_time.py build/model/sim-$(CORNER) $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 ci: test
@@ -43,9 +44,9 @@ layout:
 	mkdir -p build/layout
 	$${PYTHON_EXE:-python3} layout/core.py build/layout/core.gds
 
-# The model bench stops once its parameters are written, so signoff sim reports model_agreement as
+# The model bench's parameter stage writes no threshold, so signoff sim reports model_agreement as
 # not measured and exits 1. The bench writes the include only after every parameter run has passed,
-# so the include's presence is what decides.
+# so the include's presence is what decides. The model row of signoff run then reads this include.
 model-params: netlist layout
 	rm -rf build/model/sim-$(CORNER) build/model/params_$(CORNER).svh
 	-MODEL_STAGE=params MODEL_JOBS=$(JOBS) signoff sim signoff/nensign.toml model --corner $(CORNER) -j 1 --out build/model/sim-$(CORNER)

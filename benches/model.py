@@ -1,6 +1,8 @@
 """Parameters of the real-number model from block simulations, and its thresholds against the transistors'.
 
-With MODEL_STAGE=params the bench stops once the parameter include is written.
+With MODEL_STAGE=params the bench runs the block simulations and writes the parameter include. The
+default stage reads that include from build/model, as make model-params left it, and compares the
+thresholds, so the block simulations run once.
 """
 
 import concurrent.futures
@@ -563,6 +565,55 @@ def run_all(folder, decks):
     return results
 
 
+def write_parameters(paths, corner, supply, matrix, params_name):
+    """Block simulations of one corner, the parameter and weight includes, and the printed parameters."""
+    folder = paths["folder"]
+    _, kick_flag, kick_band = kickback_parts()
+    if matrix[kick_flag, kick_band] == 0:
+        raise BenchError(f"the kick-back bench searches band {kick_band}, which flag {kick_flag} does not weigh")
+
+    # every run starts at once, each writing its records under its own name
+    decks = {"kick_normal": kickback_deck(paths, 0), "kick_test": kickback_deck(paths, 1),
+             "decision": decision_deck(paths), "attenuation": attenuation_deck(paths), "noise": noise_deck(paths)}
+    texts = run_all(folder, decks)
+
+    levels = attenuations(texts["attenuation"], matrix)
+    attenuation_p = np.array([levels[f"p{flag}"] for flag in range(FLAGS)])
+    attenuation_n = np.array([levels[f"n{flag}"] for flag in range(FLAGS)])
+    offset, tau, time_2mv, _ = decisions(texts["decision"], folder, supply)
+    noise_rms, window, drain = noise_estimate(texts["noise"], folder)
+
+    # k from the kick-back bench's flag, less that comparator's own offset
+    mean = (attenuation_p[kick_flag] + attenuation_n[kick_flag]) / 2
+    imbalance = matrix[kick_flag][matrix[kick_flag] > 0].sum() + matrix[kick_flag][matrix[kick_flag] < 0].sum()
+    own = offset[kick_flag] * NODE_UNITS / mean
+    normal_units = search_threshold(texts["kick_normal"], "kick_normal", KICK_STEPS)
+    test_units = search_threshold(texts["kick_test"], "kick_test", KICK_STEPS) * attenuation_p[kick_flag] / mean
+    k_normal = -(normal_units + own) / imbalance
+    k_test = -(test_units + own) / imbalance
+
+    parameters = {"attenuation_p": attenuation_p, "attenuation_n": attenuation_n, "offset": offset,
+                  "tau": tau * 1e9, "time_2mv": time_2mv * 1e9, "k_normal": k_normal, "k_test": k_test,
+                  "noise_rms": noise_rms}
+    (folder / params_name).write_text(render_params(corner, parameters))
+    if write_weights.main([str(ROOT / "weights" / "ref.toml"), str(folder / "weights.svh")]) != 0:
+        raise BenchError("the weight include could not be written")
+
+    for flag in range(FLAGS):
+        print(f"attenuation_p{flag} = {attenuation_p[flag]:.4f}")
+        print(f"attenuation_n{flag} = {attenuation_n[flag]:.4f}")
+    for flag in range(FLAGS):
+        print(f"offset_mv_{flag} = {offset[flag] * 1e3:.4f}")
+        print(f"tau_ps_{flag} = {tau[flag] * 1e12:.2f}")
+        print(f"time_2mv_ns_{flag} = {time_2mv[flag] * 1e9:.4f}")
+    print(f"k_normal = {k_normal:.5f}")
+    print(f"k_test = {k_test:.5f}")
+    print(f"integration_window_ps = {window * 1e12:.1f}")
+    print(f"integration_drain_v = {drain:.4f}")
+    print(f"noise_rms_mv = {noise_rms * 1e3:.4f}")
+    print(f"noise_rms_units = {noise_rms * NODE_UNITS / attenuation_p.mean():.5f}")
+
+
 def main():
     try:
         paths = search.environment()
@@ -575,60 +626,23 @@ def main():
         if stage not in ("all", "params"):
             raise BenchError(f"MODEL_STAGE is {stage!r}, not params or all")
         matrix = search.reference_weights()
-        _, kick_flag, kick_band = kickback_parts()
-        kick_weight = matrix[kick_flag, kick_band]
-        if kick_weight == 0:
-            raise BenchError(f"the kick-back bench searches band {kick_band}, which flag {kick_flag} does not weigh")
-
-        # every ngspice run is started at once, the thresholds with the parameters
-        # the record file name is a search's, or the deck's own when it writes one per run
-        # every run starts at once, longest first; each writes its records under its own name
-        decks = {"kick_normal": kickback_deck(paths, 0), "kick_test": kickback_deck(paths, 1)}
-        if stage == "all":
-            decks.update((f"threshold{flag}", threshold_deck(paths, matrix, flag)) for flag in range(FLAGS))
-        decks.update(decision=decision_deck(paths), attenuation=attenuation_deck(paths), noise=noise_deck(paths))
-        texts = run_all(folder, decks)
-
-        levels = attenuations(texts["attenuation"], matrix)
-        attenuation_p = np.array([levels[f"p{flag}"] for flag in range(FLAGS)])
-        attenuation_n = np.array([levels[f"n{flag}"] for flag in range(FLAGS)])
-        offset, tau, time_2mv, _ = decisions(texts["decision"], folder, supply)
-        noise_rms, window, drain = noise_estimate(texts["noise"], folder)
-
-        # k from the kick-back bench's flag, less that comparator's own offset
-        mean = (attenuation_p[kick_flag] + attenuation_n[kick_flag]) / 2
-        imbalance = matrix[kick_flag][matrix[kick_flag] > 0].sum() + matrix[kick_flag][matrix[kick_flag] < 0].sum()
-        own = offset[kick_flag] * NODE_UNITS / mean
-        normal_units = search_threshold(texts["kick_normal"], "kick_normal", KICK_STEPS)
-        test_units = search_threshold(texts["kick_test"], "kick_test", KICK_STEPS) * attenuation_p[kick_flag] / mean
-        k_normal = -(normal_units + own) / imbalance
-        k_test = -(test_units + own) / imbalance
-
-        parameters = {"attenuation_p": attenuation_p, "attenuation_n": attenuation_n, "offset": offset,
-                      "tau": tau * 1e9, "time_2mv": time_2mv * 1e9, "k_normal": k_normal, "k_test": k_test,
-                      "noise_rms": noise_rms}
         params_name = f"params_{corner}.svh"
-        (folder / params_name).write_text(render_params(corner, parameters))
-        code = write_weights.main([str(ROOT / "weights" / "ref.toml"), str(folder / "weights.svh")])
-        if code != 0:
-            raise BenchError("the weight include could not be written")
-
-        for flag in range(FLAGS):
-            print(f"attenuation_p{flag} = {attenuation_p[flag]:.4f}")
-            print(f"attenuation_n{flag} = {attenuation_n[flag]:.4f}")
-        for flag in range(FLAGS):
-            print(f"offset_mv_{flag} = {offset[flag] * 1e3:.4f}")
-            print(f"tau_ps_{flag} = {tau[flag] * 1e12:.2f}")
-            print(f"time_2mv_ns_{flag} = {time_2mv[flag] * 1e9:.4f}")
-        print(f"k_normal = {k_normal:.5f}")
-        print(f"k_test = {k_test:.5f}")
-        print(f"integration_window_ps = {window * 1e12:.1f}")
-        print(f"integration_drain_v = {drain:.4f}")
-        print(f"noise_rms_mv = {noise_rms * 1e3:.4f}")
-        print(f"noise_rms_units = {noise_rms * NODE_UNITS / attenuation_p.mean():.5f}")
         if stage == "params":
+            write_parameters(paths, corner, supply, matrix, params_name)
             return 0
 
+        made = ROOT / "build" / "model" / params_name
+        if not made.is_file():
+            raise BenchError(f"{made} is missing; run make model-params CORNER={corner} first")
+        params = made.read_text()
+        if f"at corner {corner} " not in params.split("\n")[0]:
+            raise BenchError(f"{made} was not made at corner {corner}")
+        (folder / params_name).write_text(params)
+        if write_weights.main([str(ROOT / "weights" / "ref.toml"), str(folder / "weights.svh")]) != 0:
+            raise BenchError("the weight include could not be written")
+        print(f"parameters from {made}")
+
+        texts = run_all(folder, {f"threshold{flag}": threshold_deck(paths, matrix, flag) for flag in range(FLAGS)})
         model = model_thresholds(folder, matrix, params_name)
         transistor = np.array([transistor_threshold(texts[f"threshold{flag}"], matrix, flag) for flag in range(FLAGS)])
         for flag in range(FLAGS):
