@@ -149,5 +149,70 @@ Findings on the first transistor cut
    * - F12
      - Typical: the revised energy budget started below the measured split.
      - breaks power
-     - The energy bench splits pJ a conversion by block. The savings found are listed in the design notes, and the row is open.
-     - energy bench, power row
+     - The macro bench splits pJ a conversion by block, from a supply a block. The savings found are listed in the design notes, and the row is open.
+     - macro bench (energy rows), power row
+
+Findings on the second revision
+-------------------------------
+
+The comparator that takes its gain before the clock edge was reviewed from the landed core, its extraction, a clean-clone CI run and runs at the corner crossings. Only F17 has its fix in the design so far. The others are open, with the covering test that their fix will bring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F13
+     - Slow, 200 MS/s: a kit delay chain long enough for the band lines to settle at fast places INT only 0.2 ns before CLK at slow, and at 250 MS/s after CMP.
+     - breaks decision_time, clk_to_flag and function_250
+     - INT from an RC timer of a kit resistor and cap_cmim, forced high by CLK.
+     - open. Decision bench with phase_gen's own INT at slow and slow_cold, function_250.
+   * - F14
+     - Typical: the pre-integrating first stage saves at most about 0.45 pJ while its neutralization and release current add as much.
+     - breaks power
+     - Savings outside the first stage, each shown on the macro bench's split.
+     - open. Power row and the macro bench's energy split.
+   * - F15
+     - Typical: an FP and FN capacitance imbalance of 1 % refers to the input as 0.67 mV, not divided by the first-stage gain.
+     - costs threshold margin
+     - FP and FN drawn as a mirrored pair, extracted capacitances equal within 0.1 fF.
+     - open. Offset bench on the extracted comparator, printing its mean.
+   * - F16
+     - Typical, 12 units on one side: the FP and FN ramp couples 13 mV of common mode into the nodes through C_gd, about 0.03 units.
+     - breaks kick-back, test_trip and model_agreement
+     - Neutralization sized on the real ramp, longer input devices.
+     - open. Kick-back bench with phase_gen's own INT, test_trip, model_agreement.
+   * - F17
+     - A clean clone on 8 cores: at about 10 s a whole-macro conversion, the macro runs and the threshold searches alone need about 295 core-minutes, 37 minutes even if perfectly packed.
+     - slows every design loop, and a 2-core machine misses CI's limit
+     - function_250 at slow and slow_cold only, the energy split printed by the macro bench, the stress bench on full-scale reversals, search brackets around the expected threshold that widen on a miss, the model's block simulations once a CI run, and the solver options checked for a cheaper setting with the same figures.
+     - the CI run's wall time and each bench's core-seconds in README, printed at the end of make test by doc/ci_time.py
+   * - F18
+     - Slow_cold, trip bench, flag 1: band 4 moves the node difference 5.6 mV where about 10.7 mV is expected, so the normal-mode threshold lies outside the bracket.
+     - hides a gain loss of the band path from every row
+     - Cause to be found from the band path's waveforms and mended there.
+     - open (trip_slow_cold on the pending list). Trip bench at slow_cold, and the switch bench's node step per band step.
+   * - F19
+     - Typical: the model takes one nominal offset a flag, so make model-check shows errors only within 0.03 units of zero.
+     - misleads the datasheet's main curve
+     - The model also takes the offset sigma of the extracted comparator, and make model-check draws offsets.
+     - open. make model-check's two curves in the datasheet.
+   * - F20
+     - make crossings runs each block's shortest bench but not the macro.
+     - leaves the main function unshown at three crossings
+     - The macro joins make crossings at 200 MS/s.
+     - open. The crossings table.
+   * - F21
+     - The datasheet's operation text reverses the clock phases against the circuit and the pin table.
+     - misleads an integrator about the input window
+     - The text follows the circuit, with a timing diagram drawn from a macro waveform.
+     - open. The datasheet's diagram against the macro bench's waveform.
+   * - F22
+     - A review deck: opening the first-stage tail after the stop loses the FP and FN difference at every corner, and a stage without a stop decides with the wrong sign at fast.
+     - breaks the pre-integrating first stage
+     - Series switches on the pair's drains with precharged inner nodes, and a stop well above the release devices' threshold.
+     - open. The one-comparator deck at four corners, the threshold rows on the extracted core.
