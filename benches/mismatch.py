@@ -9,23 +9,33 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import search  # noqa: E402
 
+# a sample's error is nil by design, and the design's own offset at typical (about -0.015 units on
+# the trip bench) is small against the bracket
+EXPECTED = 0.0
+# eight halvings reach 2.4/256 = 0.0094 units. +/-1.2 holds 2.7 sigma of the present scatter (0.44
+# units), so about one sample in 40 widens, and +/-0.6 would widen in half the samples at one step
+# less, which costs more over 30 samples; a scatter of 0.06 units never widens
 BRACKET = 1.2
-STEPS = 8
+RESOLUTION = 2 * BRACKET / 2 ** 8
+# the base vector leaves room for +/-1.2 units on all four flags at once, so one flag alone can go
+# about twice as far; every trial's band voltages are checked against the input range
+REACH = 2 * BRACKET
+WIDENINGS = 1
+PLAN = search.Bracket(EXPECTED, BRACKET, RESOLUTION, WIDENINGS, EXPECTED - REACH, EXPECTED + REACH)
 DISCARD = 2
 
 
-def control(base, inverse, steps):
-    """Control block: discard two conversions, try both ends of the bracket, then halve it once a conversion."""
+def control(base, inverse, plan=PLAN):
+    """Control block: discard two conversions, then one step of the bracketed search a conversion."""
     lines = [".control", "save v(flag0) v(flag1) v(flag2) v(flag3)"]
     lines += search.vector_lines("base", search.VCM + base)
     for flag in range(inverse.shape[1]):
         lines += search.vector_lines(f"column{flag}", inverse[:, flag])
-    lines += [f"let low = vector(4)*0 - {BRACKET}",
-              f"let high = vector(4)*0 + {BRACKET}",
-              "let applied = base"]
-    lines += search.start_lines(4, f"{DISCARD}*period + {search.READ_AFTER_RISE}", f"{DISCARD + steps + 4}*period")
-    lines += ["", "let step = 0", f"while step lt {steps + 2}"]
-    lines += ["  " + line for line in search.trial_lines()]
+    lines += search.bracket_start_lines(plan, inverse.shape[1])
+    lines += ["let applied = base"]
+    lines += search.start_lines(4, f"{DISCARD}*period + {search.READ_AFTER_RISE}",
+                                f"{DISCARD + plan.most_steps() + 2}*period")
+    lines += ["", "while searching gt 0", "  let trial = (low + high)/2"]
     lines += ["  let level = base + column0*trial[0] + column1*trial[1] + column2*trial[2] + column3*trial[3]"]
     for band in range(len(base)):
         lines += ["  " + line for line in search.alter_source(f"vvin{band}", f"applied[{band}]", f"level[{band}]")]
@@ -34,9 +44,19 @@ def control(base, inverse, steps):
     lines += ["  let decided = vector(4)"]
     lines += [f"  let decided[{flag}] = v(flag{flag})[now] gt supply/2" for flag in range(4)]
     lines += ["  " + search.record_line("mismatch", "search_step $&trial $&decided")]
-    lines += ["  " + line for line in search.narrow_lines()]
+    lines += ["  " + line for line in search.bracket_update_lines(plan)]
     lines += ["end", ".endc"]
     return lines
+
+
+def check_range(base, inverse, trials):
+    """Fail on a trial that put a band outside VCM +/- 0.4 V, where its decision can't be trusted."""
+    for step, trial in enumerate(np.atleast_2d(trials)):
+        bands = base + inverse @ trial
+        worst = int(np.argmax(np.abs(bands)))
+        if abs(bands[worst]) > search.FULL_SCALE + 1e-9:
+            raise search.SearchError(f"step {step} put band {worst} at {bands[worst]:+.4f} V from VCM, "
+                                     f"outside +/-{search.FULL_SCALE} V")
 
 
 def main():
@@ -59,15 +79,13 @@ def main():
 
         levels = search.VCM + base
         deck = search.circuit(paths, "Nensign threshold search, four flags together", band_levels=levels)
-        deck += control(base, inverse, STEPS) + [".end"]
+        deck += control(base, inverse) + [".end"]
         search.run(paths["folder"], "\n".join(deck) + "\n", "mismatch")
 
         steps = search.records(search.record_text(paths["folder"], "mismatch"), "search_step", 8)
-        low, high = search.bisect(steps[:, :4], steps[:, 4:], BRACKET, STEPS)
-        middle = (low + high) / 2
-        voltages = base + inverse @ middle
-        if np.abs(voltages).max() > search.FULL_SCALE + 1e-9:
-            raise search.SearchError("a bisected band lies outside VCM +/- 0.4 V")
+        low, high = search.replay(steps[:, :4], steps[:, 4:], PLAN)
+        check_range(base, inverse, steps[:, :4])
+        voltages = base + inverse @ ((low + high) / 2)
         thresholds = matrix @ voltages
     except search.SearchError as error:
         print(f"mismatch: {error}", file=sys.stderr)

@@ -14,9 +14,17 @@ VCM = 0.6
 VRST = 0.85
 NODE_UNITS = 25
 BAND_UNITS = 16
-# the bracket is in units of dot product, far beyond the 3 sigma of any design tried
-BRACKET = 0.8
-STEPS = 9
+# a comparator's offset is nil by design; the search is in units of dot product
+EXPECTED = 0.0
+# eight halvings reach 0.8/256 = 0.0031 units. +/-0.4 holds 1.5 sigma of the present comparator
+# (0.26 units) and 7 sigma of the 0.057 that the row allows, and with one threshold a sample a
+# widening costs less over 30 samples than a wider bracket would
+HALF_WIDTH = 0.4
+RESOLUTION = 2 * HALF_WIDTH / 2 ** 8
+# two widenings reach 1.6 units either way, twice the 3 sigma of any comparator tried
+REACH = 1.6
+WIDENINGS = 2
+PLAN = search.Bracket(EXPECTED, HALF_WIDTH, RESOLUTION, WIDENINGS, EXPECTED - REACH, EXPECTED + REACH)
 DISCARD = 2
 # a differential step on the bands during the second discarded conversion gives the attenuation
 STEP_VOLTS = 0.1
@@ -107,7 +115,7 @@ def circuit(header, netlist, extra, vrst):
 
 
 def control():
-    """Two conversions discarded (the second carries the attenuation step), then one trial a conversion.
+    """Two conversions discarded (the second carries the attenuation step), then one search step a conversion.
 
     Each stop is 1.2 ns after a rise, when the flag is latched; the bands then return to VCM and take
     the next trial from T/2 + 1 ns, after RSTH is down at every corner.
@@ -115,17 +123,16 @@ def control():
     lines = [".control",
              "save v(flag) v(p) v(n)",
              "let period = @vperiod[dc]",
-             "let supply = @vdd[dc]",
-             f"let low = -{BRACKET}",
-             f"let high = {BRACKET}",
-             f"let stopid = {SAVED + 1}",
-             "let stopat = 1.5*period + 0.9n",
-             f"let tstop = {DISCARD + STEPS + 3}*period",
-             "stop when time > $&stopat",
-             "tran 20p $&tstop 0 50p",
-             "let now = length(time) - 1",
-             "let p_before = v(p)[now]",
-             "let n_before = v(n)[now]"]
+             "let supply = @vdd[dc]"]
+    lines += search.bracket_start_lines(PLAN, 1)
+    lines += [f"let stopid = {SAVED + 1}",
+              "let stopat = 1.5*period + 0.9n",
+              f"let tstop = {DISCARD + PLAN.most_steps() + 3}*period",
+              "stop when time > $&stopat",
+              "tran 20p $&tstop 0 50p",
+              "let now = length(time) - 1",
+              "let p_before = v(p)[now]",
+              "let n_before = v(n)[now]"]
     lines += search.advance_lines(f"{DISCARD}*period - 60p")
     lines += ["let p_after = v(p)[now]",
               "let n_after = v(n)[now]",
@@ -133,8 +140,7 @@ def control():
               f"let applied_p = {VCM + STEP_VOLTS / 2}",
               f"let applied_n = {VCM - STEP_VOLTS / 2}"]
     lines += search.advance_lines(f"{DISCARD}*period + {search.READ_AFTER_RISE}")
-    lines += ["", "let step = 0", f"while step lt {STEPS + 2}"]
-    lines += ["  " + line for line in search.trial_lines()]
+    lines += ["", "while searching gt 0", "  let trial = (low + high)/2"]
     lines += [f"  let level_p = {VCM} + trial/{2 * BAND_UNITS}",
               f"  let level_n = {VCM} - trial/{2 * BAND_UNITS}",
               "  let move = stopat - 1.2n + period/2 + 1n",
@@ -146,7 +152,7 @@ def control():
     lines += ["  " + line for line in search.advance_lines("stopat + period")]
     lines += ["  let decided = v(flag)[now] gt supply/2",
               "  " + search.record_line(NAME, "step $&trial $&decided")]
-    lines += ["  " + line for line in search.narrow_lines()]
+    lines += ["  " + line for line in search.bracket_update_lines(PLAN)]
     lines += ["end", ".endc", ".end"]
     return lines
 
@@ -196,7 +202,7 @@ def offset(path):
         raise search.SearchError(f"{path}: no search steps")
     trials = [[trial] for trial, _ in steps]
     decisions = [[decided] for _, decided in steps]
-    low, high = search.bisect(trials, decisions, BRACKET, STEPS, ["the comparator"])
+    low, high = search.replay(trials, decisions, PLAN, ["the comparator"])
     units = float((low[0] + high[0]) / 2)
     return units, 40 * a * units, a
 

@@ -1,10 +1,12 @@
 """Shared parts of the threshold searches: base vectors, decks and ngspice runs."""
 
 import itertools
+import math
 import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -339,4 +341,152 @@ def bisect(trials, flags, bracket, steps, names=None):
         if step >= 2:
             high = np.where(decided == 1, trial, high)
             low = np.where(decided == 1, low, trial)
+    return low, high
+
+
+@dataclass(frozen=True)
+class Bracket:
+    """A search that halves a bracket around an expected threshold and widens it on a miss.
+
+    No end of a bracket is tried. A bracket halved down to the resolution whose final interval still
+    touches an end that no trial has verified is a miss, and the neighbouring bracket of the same
+    width, clipped to the reach, is searched next from the last trial, which is verified. A miss
+    after the last widening, or at the end of the reach, ends the search without a threshold.
+    """
+    expected: float
+    half_width: float
+    resolution: float
+    widenings: int
+    lowest: float
+    highest: float
+
+    def __post_init__(self):
+        if not (self.resolution > 0 and self.half_width > self.resolution / 2 and self.widenings >= 0):
+            raise SearchError(f"a bracket of +/-{self.half_width} can't be halved to {self.resolution}")
+        if not self.lowest < self.expected < self.highest:
+            raise SearchError(f"the expected figure {self.expected} lies outside the reach {self.lowest} to {self.highest}")
+
+    @property
+    def tolerance(self):
+        """Slack in comparing a recorded trial: ngspice prints six digits."""
+        return 1e-2 * self.resolution
+
+    @property
+    def finish(self):
+        """The widest interval that ends a bracket, with room for rounding only."""
+        return self.resolution * (1 + 1e-6)
+
+    def first(self):
+        return max(self.expected - self.half_width, self.lowest), min(self.expected + self.half_width, self.highest)
+
+    def halvings(self):
+        return math.ceil(math.log2(2 * self.half_width / self.resolution) - 1e-9)
+
+    def most_steps(self):
+        return self.halvings() * (1 + self.widenings)
+
+
+def bracket_start_lines(plan, count):
+    """Control lines that set up the search state of count thresholds."""
+    low, high = plan.first()
+    return [f"let low = 0*vector({count}) + ({low:.9f})",
+            f"let high = 0*vector({count}) + ({high:.9f})",
+            f"let below = vector({count})*0",
+            f"let above = vector({count})*0",
+            f"let widened = vector({count})*0",
+            f"let done = vector({count})*0",
+            "let step = 0",
+            "let searching = 1"]
+
+
+def bracket_update_lines(plan):
+    """Control lines that take a step's decisions: halve each live bracket, then widen it or end it.
+
+    A decision of 1 puts the threshold below the trial. below and above say whether some trial has
+    verified the bracket's low or high end. Every operation is by element, with 0/1 masks in place of
+    branches.
+    """
+    finish = plan.finish
+    width = 2 * plan.half_width
+    return ["let live = 1 - done",
+            "let up = live*decided",
+            "let down = live*(1 - decided)",
+            "let high = up*trial + (1 - up)*high",
+            "let low = down*trial + (1 - down)*low",
+            "let above = above + up - above*up",
+            "let below = below + down - below*down",
+            f"let finished = live*((high - low) le {finish:.9g})",
+            "let short = finished*(1 - above*below)",
+            f"let spare = widened lt {plan.widenings}",
+            f"let widen_low = short*(1 - below)*spare*((high - ({plan.lowest:.9f})) gt {finish:.9g})",
+            f"let widen_high = short*(1 - above)*spare*((({plan.highest:.9f}) - low) gt {finish:.9g})",
+            f"let reach = high - {width:.9f}",
+            f"let reach = reach + (({plan.lowest:.9f}) - reach)*(reach lt ({plan.lowest:.9f}))",
+            "let low = widen_low*reach + (1 - widen_low)*low",
+            f"let reach = low + {width:.9f}",
+            f"let reach = reach + (({plan.highest:.9f}) - reach)*(reach gt ({plan.highest:.9f}))",
+            "let high = widen_high*reach + (1 - widen_high)*high",
+            "let widened = widened + widen_low + widen_high",
+            "let done = done + finished - widen_low - widen_high",
+            "let step = step + 1",
+            f"let searching = (vecmin(done) lt 1)*(step lt {plan.most_steps()})"]
+
+
+def replay(trials, decisions, plan, names=None):
+    """Replay a bracketed search from its recorded trials and decisions; each flag's final interval.
+
+    Every trial is checked against the rule, and a record after the last flag finished, a search cut
+    short and a threshold that no bracket held all fail.
+    """
+    trials = np.atleast_2d(np.asarray(trials, float))
+    decisions = np.atleast_2d(np.asarray(decisions, float))
+    count = trials.shape[1]
+    names = names or [f"flag {index}" for index in range(count)]
+    if decisions.shape != trials.shape:
+        raise SearchError(f"{len(trials)} trials against {len(decisions)} decisions")
+    if not np.isfinite(trials).all():
+        raise SearchError("a trial is not a finite number")
+    if not set(np.unique(decisions)) <= {0.0, 1.0}:
+        raise SearchError("a decision is neither 0 nor 1")
+    if not 0 < len(trials) <= plan.most_steps():
+        raise SearchError(f"the search recorded {len(trials)} steps, not 1 to {plan.most_steps()}")
+
+    first = plan.first()
+    low, high = np.full(count, first[0]), np.full(count, first[1])
+    below, above = np.zeros(count, bool), np.zeros(count, bool)
+    widened, done = np.zeros(count, int), np.zeros(count, bool)
+    limit = plan.finish
+    width = 2 * plan.half_width
+    for step, (trial, decided) in enumerate(zip(trials, decisions)):
+        if done.all():
+            raise SearchError(f"step {step} was recorded after every search had ended")
+        expected = (low + high) / 2
+        if not np.allclose(trial, expected, rtol=0, atol=plan.tolerance):
+            raise SearchError(f"step {step} tried {trial}, but the search asks for {expected}")
+        for index in np.flatnonzero(~done):
+            if decided[index]:
+                high[index], above[index] = expected[index], True
+            else:
+                low[index], below[index] = expected[index], True
+            if high[index] - low[index] > limit:
+                continue
+            spare = widened[index] < plan.widenings
+            if not below[index] and spare and high[index] - plan.lowest > limit:
+                low[index] = max(high[index] - width, plan.lowest)
+                widened[index] += 1
+            elif not above[index] and spare and plan.highest - low[index] > limit:
+                high[index] = min(low[index] + width, plan.highest)
+                widened[index] += 1
+            else:
+                done[index] = True
+    if not done.all():
+        raise SearchError(f"the search stopped after {len(trials)} steps with "
+                          + ", ".join(names[index] for index in np.flatnonzero(~done)) + " still searching")
+    for index in range(count):
+        if not below[index]:
+            raise SearchError(f"{names[index]}: threshold below {low[index]:.4f} units "
+                              f"after {widened[index]} of {plan.widenings} widenings")
+        if not above[index]:
+            raise SearchError(f"{names[index]}: threshold above {high[index]:.4f} units "
+                              f"after {widened[index]} of {plan.widenings} widenings")
     return low, high

@@ -10,61 +10,97 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import search  # noqa: E402
 
+# the model bench halves +/- BRACKET around zero for the same thresholds, on the model and on the macro
 BRACKET = 0.16
-STEPS = 5
+# the four flags' thresholds and trip points lie from -0.025 to 0 units at typical, about the
+# -0.015 that the comparator's own offset and kick-back give on the model
+EXPECTED = -0.015
+# three halvings reach 0.01 units, the bracket holds the typical figures with 0.025 units to spare
+# either way, and a miss costs three steps
+HALF_WIDTH = 0.04
+RESOLUTION = 0.01
+# six widenings take either search to the end of its input range
+WIDENINGS = 6
+# each mode reads the node pair once here before it searches, so that the gain's slope has a lever of
+# 0.16 units (about 5 mV) and not only the few hundredths that a search spans
+GAIN_POINT = EXPECTED + 0.16
 CONVERSIONS = 4
 DISCARD = 2
 LIFT = 1.0
 
 
-def search_block(label, flag, nodes, set_trial):
-    """Control lines of one bisection, four conversions a step, the last one deciding.
+def plans(weight):
+    """The normal-mode search, whose band stays within VCM +/- 0.4 V, and the test-mode search on TVT."""
+    reach = search.FULL_SCALE * abs(weight)
+    normal = search.Bracket(EXPECTED, HALF_WIDTH, RESOLUTION, WIDENINGS, LIFT - reach, LIFT + reach)
+    test = search.Bracket(EXPECTED, HALF_WIDTH, RESOLUTION, WIDENINGS, -search.FULL_SCALE, search.FULL_SCALE)
+    return {"normal": normal, "test": test}
+
+
+def conversion_lines(flag, nodes, count):
+    """Control lines of count conversions at one trial, the node pair read before each clock edge."""
+    lines = ["let decisions = vector(4)",
+             "let conversion = 0",
+             f"while conversion lt {count}"]
+    lines += ["  " + line for line in search.advance_lines(f"stopat + period - {search.READ_AFTER_RISE + search.SAMPLE_BEFORE_RISE}")]
+    lines += [f"  let difference = v({nodes[0]})[now] - v({nodes[1]})[now]"]
+    lines += ["  " + line for line in search.advance_lines(f"stopat + {search.READ_AFTER_RISE + search.SAMPLE_BEFORE_RISE}")]
+    lines += [f"  let decisions[conversion] = v(flag{flag})[now] gt supply/2",
+              "  let conversion = conversion + 1",
+              "end"]
+    return lines
+
+
+def search_block(label, flag, nodes, set_trial, plan):
+    """Control lines of one bracketed search, four conversions a step, the last one deciding.
 
     The first three conversions of a step let the band or test line forget the previous trial.
     The node pair is read before the last conversion's clock edge, for the gain.
     """
-    lines = [f"let low = -{BRACKET}",
-             f"let high = {BRACKET}",
-             "let step = 0",
-             f"while step lt {STEPS + 2}"]
-    lines += ["  " + line for line in search.trial_lines()]
+    lines = search.bracket_start_lines(plan, 1)
+    lines += ["while searching gt 0", "  let trial = (low + high)/2"]
     lines += ["  " + line for line in set_trial]
-    lines += ["  let decisions = vector(4)",
-              "  let conversion = 0",
-              f"  while conversion lt {CONVERSIONS}"]
-    lines += ["    " + line for line in search.advance_lines(f"stopat + period - {search.READ_AFTER_RISE + search.SAMPLE_BEFORE_RISE}")]
-    lines += [f"    let difference = v({nodes[0]})[now] - v({nodes[1]})[now]"]
-    lines += ["    " + line for line in search.advance_lines(f"stopat + {search.READ_AFTER_RISE + search.SAMPLE_BEFORE_RISE}")]
-    lines += [f"    let decisions[conversion] = v(flag{flag})[now] gt supply/2",
-              "    let conversion = conversion + 1",
-              "  end",
-              "  let decided = decisions[3]",
+    lines += ["  " + line for line in conversion_lines(flag, nodes, CONVERSIONS)]
+    lines += ["  let decided = decisions[3]",
               "  " + search.record_line("trip", f"{label}_step $&trial $&decided $&difference $&decisions")]
-    lines += ["  " + line for line in search.narrow_lines()]
+    lines += ["  " + line for line in search.bracket_update_lines(plan)]
     lines += ["end"]
     return lines
 
 
+def band_level(trial, weight):
+    return search.VCM + (trial - LIFT) / weight
+
+
 def control(flag, band, weight, base, nodes):
+    """Each mode starts with one read at GAIN_POINT, then searches; the band starts there at time 0."""
     neutral = search.VCM + base[band]
+    modes = plans(weight)
+    most = modes["normal"].most_steps() + modes["test"].most_steps()
     lines = [".control", f"save v(flag{flag}) v({nodes[0]}) v({nodes[1]})"]
     lines += search.start_lines(3, f"{DISCARD}*period + {search.READ_AFTER_RISE}",
-                                f"{DISCARD * 2 + 2 * (STEPS + 2) * CONVERSIONS + 4}*period")
+                                f"{2 * CONVERSIONS + most * CONVERSIONS + 4}*period")
     lines += ["",
               "* normal mode, the one band moved",
-              f"let applied = {neutral:.9f}"]
+              f"let trial = {GAIN_POINT}"]
+    lines += conversion_lines(flag, nodes, CONVERSIONS - DISCARD)
+    lines += [search.record_line("trip", "normal_gain $&trial $&difference"),
+              f"let applied = {band_level(GAIN_POINT, weight):.9f}"]
     band_trial = [f"let level = {search.VCM} + (trial - {LIFT})/({weight})"]
     band_trial += search.alter_source(f"vvin{band}", "applied", "level") + ["let applied = level"]
-    lines += search_block("normal", flag, nodes, band_trial)
+    lines += search_block("normal", flag, nodes, band_trial, modes["normal"])
 
-    # TEST is a static pin, so after it rises two conversions are thrown away
-    lines += ["", "* test mode, TVT moved"]
+    # TEST is a static pin and settles in the first two of the gain read's four conversions
+    lines += ["", "* test mode, TVT moved",
+              f"let trial = {GAIN_POINT}"]
     lines += search.alter_source(f"vvin{band}", "applied", f"{neutral:.9f}")
     lines += search.alter_source("vtest", "0", "supply")
-    lines += search.advance_lines(f"stopat + {DISCARD}*period")
-    lines += [f"let applied = {search.VCM}"]
+    lines += search.alter_source("vtvt", f"{search.VCM}", f"{search.VCM + GAIN_POINT:.9f}")
+    lines += conversion_lines(flag, nodes, CONVERSIONS)
+    lines += [search.record_line("trip", "test_gain $&trial $&difference"),
+              f"let applied = {search.VCM + GAIN_POINT:.9f}"]
     tvt_trial = [f"let level = {search.VCM} + trial"] + search.alter_source("vtvt", "applied", "level") + ["let applied = level"]
-    lines += search_block("test", flag, nodes, tvt_trial)
+    lines += search_block("test", flag, nodes, tvt_trial, modes["test"])
     lines.append(".endc")
     return lines
 
@@ -75,6 +111,23 @@ def slope(trials, differences):
     if len(trials) < 2 or np.ptp(trials) == 0:
         raise search.SearchError("too few distinct trials for a slope")
     return float(np.polyfit(trials, differences, 1)[0])
+
+
+def mode_results(text, flag, weight):
+    """Each mode's threshold, the midpoint of its final interval, and its slope in volts a unit."""
+    results = {}
+    for mode, plan in plans(weight).items():
+        steps = search.records(text, f"{mode}_step", 3 + CONVERSIONS)
+        if not len(steps):
+            raise search.SearchError(f"flag {flag} in {mode} mode: no search steps recorded")
+        low, high = search.replay(steps[:, :1], steps[:, 1:2], plan, [f"flag {flag} in {mode} mode"])
+        gain_read = search.records(text, f"{mode}_gain", 2)
+        if len(gain_read) != 1 or not np.isclose(gain_read[0, 0], GAIN_POINT, atol=1e-6):
+            raise search.SearchError(f"flag {flag} in {mode} mode: {len(gain_read)} reads at the gain point, "
+                                     f"not one at {GAIN_POINT}")
+        points = np.vstack([gain_read, steps[:, [0, 2]]])
+        results[mode] = (float((low + high)[0] / 2), slope(points[:, 0], points[:, 1]))
+    return results
 
 
 def main():
@@ -101,17 +154,13 @@ def main():
         print(f"flag {flag}: band {band} of weight {weight:+.0f} searched, the other bands lift the flag by {lift:.3f} units")
 
         levels = search.VCM + base
-        levels[band] = search.VCM - lift / weight
+        levels[band] = band_level(GAIN_POINT, weight)
         deck = search.circuit(paths, f"Nensign trip point of flag {flag}", band_levels=levels)
         deck += control(flag, band, weight, base, nodes) + [".end"]
         search.run(paths["folder"], "\n".join(deck) + "\n", "trip")
         text = search.record_text(paths["folder"], "trip")
 
-        results = {}
-        for mode in ("normal", "test"):
-            steps = search.records(text, f"{mode}_step", 3 + CONVERSIONS)
-            low, high = search.bisect(steps[:, :1], steps[:, 1:2], BRACKET, STEPS, [f"flag {flag} in {mode} mode"])
-            results[mode] = (float((low + high)[0] / 2), slope(steps[:, 0], steps[:, 2]))
+        results = mode_results(text, flag, weight)
 
         # normal threshold: the reference dot product at the bisected band voltages
         voltages = base.copy()
@@ -122,7 +171,7 @@ def main():
         test = results["test"][0]
 
         # gain: the node pair's slope against TVT (one test unit) over its slope against the dot product
-        # (band units), both read just before the deciding clock edge of every step
+        # (band units), both read just before the deciding clock edge of the gain read and of every step
         gain = results["test"][1] / results["normal"][1]
     except search.SearchError as error:
         print(f"trip: {error}", file=sys.stderr)

@@ -126,11 +126,19 @@ def test_mismatch_low_base(tmp_path, root):
     assert all(figures[f"error_flag{flag}"] == pytest.approx(0.05, abs=0.006) for flag in range(4))
 
 
-def test_mismatch_outside_bracket(tmp_path, root):
-    code, figures, error = command(tmp_path, root, "mismatch.py", behavioural_top(offsets=(0, 0, GAIN * 1.3, 0)))
+@pytest.mark.parametrize("units", [(0.0, 0.0, 1.3, -0.1), (0.2, -1.35, 0.0, 0.0)])
+def test_mismatch_widened(tmp_path, root, units):
+    code, figures, error = command(tmp_path, root, "mismatch.py", behavioural_top(offsets=[GAIN * u for u in units]))
+    assert code == 0, error
+    for flag, expected in enumerate(units):
+        assert figures[f"error_flag{flag}"] == pytest.approx(expected, abs=0.006)
+
+
+def test_mismatch_beyond_reach(tmp_path, root):
+    code, figures, error = command(tmp_path, root, "mismatch.py", behavioural_top(offsets=(0, 0, GAIN * 2.6, 0)))
     assert code != 0
     assert not figures
-    assert "flag 2" in error and "outside" in error
+    assert "flag 2: threshold above" in error
 
 
 def test_mismatch_needs_signoff(root):
@@ -159,11 +167,19 @@ def test_trip_half_gain(tmp_path, root):
     assert figures["gain"] == pytest.approx(0.5, abs=0.002)
 
 
-def test_trip_outside_bracket(tmp_path, root):
-    code, figures, error = command(tmp_path, root, "trip.py", behavioural_top(offsets=(0, GAIN * 0.2, 0, 0)), flag=1)
+def test_trip_widened(tmp_path, root):
+    code, figures, error = command(tmp_path, root, "trip.py", behavioural_top(offsets=(0, GAIN * -0.17, 0, 0)), flag=1)
+    assert code == 0, error
+    assert figures["threshold_normal_units"] == pytest.approx(-0.17, abs=0.006)
+    assert figures["trip_test_units"] == pytest.approx(-0.17, abs=0.006)
+
+
+def test_trip_beyond_reach(tmp_path, root):
+    # the searched band reaches VCM - 0.4 V at -0.2 units
+    code, figures, error = command(tmp_path, root, "trip.py", behavioural_top(offsets=(0, GAIN * -0.25, 0, 0)), flag=1)
     assert code != 0
     assert not figures
-    assert "flag 1" in error
+    assert "flag 1 in normal mode: threshold below -0.2000 units" in error
 
 
 def test_trip_needs_flag(tmp_path, root):

@@ -4,6 +4,7 @@ import pytest
 import search
 import mismatch
 import trip
+from conftest import requires_ngspice
 
 WEIGHTS = search.reference_weights()
 
@@ -172,3 +173,196 @@ def test_record_file(tmp_path):
     (tmp_path / "trip.records").write_text("normal_step 0.1 1\n")
     assert search.record_text(tmp_path, "trip") == "normal_step 0.1 1\n"
     assert search.record_line("trip", "normal_step $&trial") == 'echo "normal_step $&trial" >> trip.records'
+
+
+PLAN = search.Bracket(expected=0.0, half_width=0.32, resolution=0.01, widenings=2, lowest=-1.0, highest=1.0)
+
+
+def ideal_search(plan, threshold):
+    """One threshold's trials and decisions under the bracket rule, with an ideal comparator."""
+    low, high = max(plan.expected - plan.half_width, plan.lowest), min(plan.expected + plan.half_width, plan.highest)
+    seen_low = seen_high = False
+    path = []
+    for widening in range(plan.widenings + 1):
+        while high - low > plan.resolution * 1.001:
+            trial = (low + high) / 2
+            decided = float(trial > threshold)
+            path.append((trial, decided))
+            if decided:
+                high, seen_high = trial, True
+            else:
+                low, seen_low = trial, True
+        if (seen_low and seen_high) or widening == plan.widenings:
+            break
+        if not seen_low and high - plan.lowest > plan.resolution * 1.001:
+            low = max(high - 2 * plan.half_width, plan.lowest)
+        elif not seen_high and plan.highest - low > plan.resolution * 1.001:
+            high = min(low + 2 * plan.half_width, plan.highest)
+        else:
+            break
+    return path, (low, high)
+
+
+def ideal_records(plan, thresholds):
+    """Steps of several thresholds searched together: each flag keeps its final midpoint once it is done."""
+    paths = [ideal_search(plan, threshold) for threshold in thresholds]
+    length = max(len(path) for path, _ in paths)
+    trials = np.zeros((length, len(thresholds)))
+    decisions = np.zeros((length, len(thresholds)))
+    for index, (path, (low, high)) in enumerate(paths):
+        padded = path + [((low + high) / 2, float((low + high) / 2 > thresholds[index]))] * (length - len(path))
+        trials[:, index], decisions[:, index] = zip(*padded)
+    return trials, decisions
+
+
+def test_bracket_plan():
+    assert PLAN.halvings() == 6
+    assert PLAN.most_steps() == 18
+    assert mismatch.PLAN.halvings() == 8
+    assert mismatch.PLAN.resolution == pytest.approx(2.4 / 256)
+    with pytest.raises(search.SearchError):
+        search.Bracket(expected=2.0, half_width=0.32, resolution=0.01, widenings=1, lowest=-1.0, highest=1.0)
+    with pytest.raises(search.SearchError):
+        search.Bracket(expected=0.0, half_width=0.004, resolution=0.01, widenings=1, lowest=-1.0, highest=1.0)
+
+
+@pytest.mark.parametrize("thresholds", [[0.137, -0.211, 0.004, -0.3], [-0.211, 0.137, -0.3, 0.004]])
+def test_replay_inside_bracket(thresholds):
+    trials, decisions = ideal_records(PLAN, thresholds)
+    assert len(trials) == 6
+    assert trials[0] == pytest.approx([0.0] * 4)
+    low, high = search.replay(trials, decisions, PLAN)
+    assert high - low == pytest.approx([0.01] * 4)
+    assert ((low <= thresholds) & (np.array(thresholds) <= high)).all()
+
+
+@pytest.mark.parametrize("thresholds", [[-0.5, 0.1, 0.0, 0.0], [0.1, 0.0, 0.0, -0.5]])
+def test_replay_below_bracket(thresholds):
+    trials, decisions = ideal_records(PLAN, thresholds)
+    assert len(trials) == 12
+    low, high = search.replay(trials, decisions, PLAN)
+    assert (high - low <= 0.01 + 1e-9).all()
+    assert ((low <= thresholds) & (np.array(thresholds) <= high)).all()
+    flag = int(np.argmin(thresholds))
+    assert high[flag] < -0.32
+
+
+def test_replay_above_bracket():
+    thresholds = [0.05, 0.43, -0.12, 0.31]
+    trials, decisions = ideal_records(PLAN, thresholds)
+    assert len(trials) == 12
+    low, high = search.replay(trials, decisions, PLAN)
+    assert high[1] - low[1] <= 0.01 + 1e-9
+    assert low[1] <= 0.43 <= high[1]
+    assert abs((low[3] + high[3]) / 2 - 0.31) <= 0.005
+
+
+def test_replay_out_of_widenings():
+    # two widenings from +/-0.32 reach about -1.0, the limit of this plan
+    trials, decisions = ideal_records(PLAN, [0.0, -1.2, 0.0, 0.0])
+    with pytest.raises(search.SearchError, match="flag 1: threshold below -1.0000 units after 2 of 2 widenings"):
+        search.replay(trials, decisions, PLAN)
+    short = search.Bracket(expected=0.0, half_width=0.32, resolution=0.01, widenings=1, lowest=-3.0, highest=3.0)
+    trials, decisions = ideal_records(short, [0.0, 0.0, 1.0, 0.0])
+    with pytest.raises(search.SearchError, match="flag 2: threshold above 0.95.. units after 1 of 1 widenings"):
+        search.replay(trials, decisions, short)
+
+
+def test_replay_inverted_comparator():
+    trials, decisions = ideal_records(PLAN, [0.1, 0.0, 0.0, 0.0])
+    with pytest.raises(search.SearchError):
+        search.replay(trials, 1 - decisions, PLAN)
+
+
+def test_replay_garbled_records():
+    trials, decisions = ideal_records(PLAN, [0.1, -0.5, 0.0, 0.2])
+    with pytest.raises(search.SearchError, match="still searching"):
+        search.replay(trials[:-1], decisions[:-1], PLAN)
+    with pytest.raises(search.SearchError, match="after every search had ended"):
+        search.replay(np.vstack([trials, trials[-1:]]), np.vstack([decisions, decisions[-1:]]), PLAN)
+    with pytest.raises(search.SearchError, match="decisions"):
+        search.replay(trials, decisions[:-1], PLAN)
+    garbled = decisions.copy()
+    garbled[3, 0] = 2
+    with pytest.raises(search.SearchError, match="neither"):
+        search.replay(trials, garbled, PLAN)
+    wrong = trials.copy()
+    wrong[7, 1] += 0.005
+    with pytest.raises(search.SearchError, match="step 7"):
+        search.replay(wrong, decisions, PLAN)
+    flipped = decisions.copy()
+    flipped[2, 2] = 1 - flipped[2, 2]
+    with pytest.raises(search.SearchError, match="step 3"):
+        search.replay(trials, flipped, PLAN)
+    missing = trials.copy()
+    missing[4, 3] = np.nan
+    with pytest.raises(search.SearchError, match="finite"):
+        search.replay(missing, decisions, PLAN)
+    with pytest.raises(search.SearchError, match="steps"):
+        search.replay(trials[:0], decisions[:0], PLAN)
+
+
+@requires_ngspice
+@pytest.mark.parametrize("thresholds, failure", [
+    ([0.137, -0.211, 0.004, -0.3], None),
+    ([-0.5, 0.43, 0.0, -0.05], None),
+    ([0.0, -1.2, 0.1, 0.0], "flag 1: threshold below -1.0000"),
+])
+def test_bracket_lines_in_ngspice(tmp_path, thresholds, failure):
+    """The control lines run in ngspice against ideal comparators, and their records replay."""
+    lines = ["bracketed search", "V1 a 0 1", "R1 a 0 1k", ".control"]
+    lines += search.vector_lines("threshold", thresholds)
+    lines += search.bracket_start_lines(PLAN, 4)
+    lines += ["while searching gt 0", "  let trial = (low + high)/2", "  let decided = trial gt threshold",
+              "  " + search.record_line("bracket", "step $&trial $&decided")]
+    lines += ["  " + line for line in search.bracket_update_lines(PLAN)]
+    lines += ["end", ".endc", ".end"]
+    search.run(tmp_path, "\n".join(lines) + "\n", "bracket")
+    steps = search.records(search.record_text(tmp_path, "bracket"), "step", 8)
+    trials, decisions = ideal_records(PLAN, thresholds)
+    assert steps[:, :4] == pytest.approx(trials, abs=1e-6)
+    assert (steps[:, 4:] == decisions).all()
+    if failure:
+        with pytest.raises(search.SearchError, match=failure):
+            search.replay(steps[:, :4], steps[:, 4:], PLAN)
+    else:
+        low, high = search.replay(steps[:, :4], steps[:, 4:], PLAN)
+        assert ((low <= thresholds) & (np.array(thresholds) <= high)).all()
+
+
+def trip_records(thresholds, slopes, plan_weight=3.0):
+    """A trip record file of ideal searches in both modes, with node pairs of the given slopes."""
+    lines = []
+    for mode, threshold, rate in zip(("normal", "test"), thresholds, slopes):
+        plan = trip.plans(plan_weight)[mode]
+        lines.append(f'"{mode}_gain {trip.GAIN_POINT:.6g} {rate * (trip.GAIN_POINT - threshold):.6g}"')
+        for trial, decided in ideal_search(plan, threshold)[0]:
+            lines.append(f'"{mode}_step {trial:.6g} {int(decided)} {rate * (trial - threshold):.6g} 0 0 0 {int(decided)}"')
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("thresholds", [(-0.005, -0.02), (0.07, -0.17), (-0.18, 0.0)])
+def test_trip_mode_results(thresholds):
+    results = trip.mode_results(trip_records(thresholds, (0.0329, 0.0164)), 1, 3.0)
+    assert results["normal"][0] == pytest.approx(thresholds[0], abs=0.005)
+    assert results["test"][0] == pytest.approx(thresholds[1], abs=0.005)
+    assert results["test"][1] / results["normal"][1] == pytest.approx(0.0164 / 0.0329, rel=1e-3)
+
+
+def test_trip_beyond_band_range():
+    # the searched band reaches VCM - 0.4 V at -0.2 units
+    with pytest.raises(search.SearchError, match="flag 1 in normal mode: threshold below -0.2000"):
+        trip.mode_results(trip_records((-0.23, 0.0), (0.0329, 0.0329)), 1, 3.0)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace('"test_gain', '"test_again'), "reads at the gain point"),
+    (lambda text: text.replace('"normal_gain 0.145', '"normal_gain 0.15'), "reads at the gain point"),
+    (lambda text: "\n".join(line for line in text.split("\n") if "normal_step" not in line), "no search steps"),
+    (lambda text: text.replace(" 0 0 0 1\"", " 0 0 1\"", 1), "not 7"),
+    (lambda text: text.replace('"test_step -0.015 1', '"test_step -0.015 x', 1), "garbled"),
+])
+def test_trip_garbled_records(damage, message):
+    text = damage(trip_records((-0.005, -0.02), (0.0329, 0.0329)))
+    with pytest.raises(search.SearchError, match=message):
+        trip.mode_results(text, 1, 3.0)
