@@ -394,7 +394,7 @@ def bracket_start_lines(plan, count):
             f"let below = vector({count})*0",
             f"let above = vector({count})*0",
             f"let widened = vector({count})*0",
-            f"let done = vector({count})*0",
+            f"let ended = vector({count})*0",
             "let step = 0",
             "let searching = 1"]
 
@@ -408,7 +408,7 @@ def bracket_update_lines(plan):
     """
     finish = plan.finish
     width = 2 * plan.half_width
-    return ["let live = 1 - done",
+    return ["let live = 1 - ended",
             "let up = live*decided",
             "let down = live*(1 - decided)",
             "let high = up*trial + (1 - up)*high",
@@ -427,9 +427,9 @@ def bracket_update_lines(plan):
             f"let reach = reach + (({plan.highest:.9f}) - reach)*(reach gt ({plan.highest:.9f}))",
             "let high = widen_high*reach + (1 - widen_high)*high",
             "let widened = widened + widen_low + widen_high",
-            "let done = done + finished - widen_low - widen_high",
+            "let ended = ended + finished - widen_low - widen_high",
             "let step = step + 1",
-            f"let searching = (vecmin(done) lt 1)*(step lt {plan.most_steps()})"]
+            f"let searching = (vecmin(ended) lt 1)*(step lt {plan.most_steps()})"]
 
 
 def replay(trials, decisions, plan, names=None):
