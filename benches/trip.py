@@ -21,9 +21,12 @@ HALF_WIDTH = 0.04
 RESOLUTION = 0.01
 # six widenings take either search to the end of its input range
 WIDENINGS = 6
-# each mode reads the node pair once here before it searches, so that the gain's slope has a lever of
-# 0.16 units (about 5 mV) and not only the few hundredths that a search spans
-GAIN_POINT = EXPECTED + 0.16
+# each mode reads the node pair once here before it searches, so that the gain's slope has a lever
+# of 0.16 units (about 5 mV) and not only the few hundredths that a search spans. Close to the
+# threshold the decisions alternate, and a step's fourth decision repeats the flag that the step
+# started from. The read lies below the bracket, so that the first step starts from a low flag,
+# which keeps the figures of the end-trial search (design notes, Benches).
+GAIN_POINT = EXPECTED - 0.16
 CONVERSIONS = 4
 DISCARD = 2
 LIFT = 1.0

@@ -305,12 +305,12 @@ def test_replay_garbled_records():
 @requires_ngspice
 @pytest.mark.parametrize("thresholds, failure", [
     ([0.137, -0.211, 0.004, -0.3], None),
-    ([-0.5, 0.43, 0.0, -0.05], None),
+    ([-0.5, 0.433, 0.0, -0.05], None),
     ([0.0, -1.2, 0.1, 0.0], "flag 1: threshold below -1.0000"),
 ])
 def test_bracket_lines_in_ngspice(tmp_path, thresholds, failure):
     """The control lines run in ngspice against ideal comparators, and their records replay."""
-    lines = ["bracketed search", "V1 a 0 1", "R1 a 0 1k", ".control"]
+    lines = ["bracketed search", "V1 a 0 1", "R1 a 0 1k", ".control", "op"]
     lines += search.vector_lines("threshold", thresholds)
     lines += search.bracket_start_lines(PLAN, 4)
     lines += ["while searching gt 0", "  let trial = (low + high)/2", "  let decided = trial gt threshold",
@@ -357,7 +357,7 @@ def test_trip_beyond_band_range():
 
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace('"test_gain', '"test_again'), "reads at the gain point"),
-    (lambda text: text.replace('"normal_gain 0.145', '"normal_gain 0.15'), "reads at the gain point"),
+    (lambda text: text.replace('"normal_gain -0.175', '"normal_gain -0.17'), "reads at the gain point"),
     (lambda text: "\n".join(line for line in text.split("\n") if "normal_step" not in line), "no search steps"),
     (lambda text: text.replace(" 0 0 0 1\"", " 0 0 1\"", 1), "not 7"),
     (lambda text: text.replace('"test_step -0.015 1', '"test_step -0.015 x', 1), "garbled"),
