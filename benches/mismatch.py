@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import search  # noqa: E402
 
-# a sample's error is nil by design, and the design's own offset at typical (about -0.015 units on
+# a sample's error is nil by design, and the design's own offset at typical (about -0.01 units on
 # the trip bench) is small against the bracket
 EXPECTED = 0.0
 # eight halvings reach 2.4/256 = 0.0094 units. +/-1.2 holds 2.7 sigma of the present scatter (0.44

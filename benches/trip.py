@@ -19,7 +19,8 @@ EXPECTED = -0.015
 # either way, and a miss costs three steps
 HALF_WIDTH = 0.04
 RESOLUTION = 0.01
-# six widenings take either search to the end of its input range
+# six widenings take the test-mode search to the ends of TVT's range, +/-0.4 units. The normal-mode
+# search ends at -0.2 units, where the searched band leaves VCM +/- 0.4 V, and reaches +0.445 above
 WIDENINGS = 6
 # each mode reads the node pair once here before it searches, so that the gain's slope has a lever
 # of 0.16 units (about 5 mV) and not only the few hundredths that a search spans. Close to the

@@ -98,6 +98,86 @@ Switch bench hold
 Stress bench and inline comments
    The stress and energy benches read the top cell, and an instance line with a "$" comment lost its cell name, so the reset booster's devices were left out of the stress figures. Both parsers now cut the line at "$".
 
+Threshold searches bracketed around the expected figure
+   The mismatch, trip and offset benches no longer try the ends of a bracket. Each one halves a bracket around the figure that it expects, and a final interval that still touches an end that no trial has verified counts as a miss. The neighbouring bracket of the same width is then searched in the same transient from the last trial, up to a fixed number of widenings, and the bench fails when the threshold lies beyond the last one or beyond the input range. The resolution is unchanged: 0.0094 units on the mismatch bench, 0.01 units on the trip bench and 0.0031 units on the offset bench. search.replay repeats every recorded step and fails on any trial that breaks the rule.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - First bracket
+        - Widenings
+      * - mismatch
+        - 0 +/- 1.2 units, 8 halvings
+        - 1, out to +/-2.4 units, with every trial's band voltages checked against VCM +/- 0.4 V
+      * - trip, each mode
+        - -0.015 +/- 0.04 units, 3 halvings
+        - 6, out to +/-0.4 units on TVT, and in normal mode from -0.2 units, where the searched band reaches the end of its input range, to +0.445 units
+      * - offset
+        - 0 +/- 0.4 units, 8 halvings
+        - 2, out to +/-1.6 units
+
+   The four flags of the mismatch bench share every conversion, so a sample costs as many steps as its slowest flag needs. For ideal comparators whose thresholds scatter normally about zero (4,000 drawn samples a case), the expected conversions over 30 samples, with the two discarded conversions of each sample, are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Half-width
+        - Halvings
+        - Sigma 0.44 units (present comparator)
+        - Sigma 0.06 units
+      * - 1.2, both ends tried first
+        - 8
+        - 360
+        - 360
+      * - 0.3
+        - 6
+        - 441
+        - 240
+      * - 0.6
+        - 7
+        - 385
+        - 270
+      * - 1.2
+        - 8
+        - 306
+        - 300
+
+   Only +/-1.2 costs less than the end trials at the present scatter, so it was chosen, and the smaller scatter never widens it. The offset bench searches one threshold a run, so a narrower bracket pays there: +/-0.4 units gives 331 and 300 conversions over 30 samples at sigma 0.26 and 0.057 units, against 390 with the end trials.
+
+   Each bench was run before and after the change on the same fixed seeds (signoff sim, typical, -j 2, 2026-12-24, drawn core, the earlier runs from a worktree of the parent commit). Core-seconds are the user and system time of the whole signoff sim run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Conversions, end trials
+        - Conversions, bracketed
+        - Core-seconds, end trials
+        - Core-seconds, bracketed
+      * - mismatch, 6 samples
+        - 12 a sample
+        - 10 a sample
+        - 582
+        - 573
+      * - trip, 4 flags
+        - 60 a flag
+        - 32 a flag
+        - 2422
+        - 1148
+      * - offset, 6 samples
+        - 13 a sample
+        - 10 a sample
+        - 161
+        - 135
+
+   The mismatch runs shared the machine with other jobs whose load changed between them, and their samples took 85 to 106 s each in both runs. Sample 1's two decks, run again by hand in ngspice one after the other (2026-12-24), took 92.6 and 77.7 core-seconds. Each took about 14 s for the operating point and the two discarded conversions and about 7.7 s for every further conversion, so the two conversions saved are about 15 core-seconds a sample.
+
+   The figures agree. The mismatch bench gave the same error_flag0 to 3 in all six samples, since no sample widened and the same midpoints were tried. The offset bench gave the same offset in five samples and one step (0.0031 units) apart in the sixth. The trip bench reads -0.010 units for every flag's normal-mode threshold and test-mode trip point, against -0.005, with a gap of 0.000 as before. Its gains are 0.9997, 1.0006, 1.0000 and 1.0006 against 1.0000, 1.0001, 1.0000 and 0.9999. The gain now comes from a chord from -0.175 to -0.005 units, and the end-trial runs' own steps at or below zero give the same gains within 0.0001, so the difference is the curvature of the paths over the wider span and not the reading.
+
+Trip figures set by the side the search comes from
+   The first bracketed trip bench started each mode's search from a high flag, because the conversions thrown away at the start ran at trial 0, and it took the gain from the search steps alone. Flags 2 and 3 read -0.020 units against -0.005, and flag 3's gain read 1.0022 (trip bench, typical, signoff sim run of 2026-12-24). Within about 0.01 units of the threshold the decisions alternate from one conversion to the next, so a step's fourth decision repeats the flag that the step started from, and a search that enters that zone from above ends a step lower than one that enters from below. The search steps span only 0.02 to 0.03 units, about 1 mV at the nodes, where a few microvolts left over from the previous trial move the slope by 0.2 %. Each mode now reads the node pair once at -0.175 units, in four conversions that take in the two thrown away at the start or after TEST rises, so the search starts from a low flag and the gain has a lever of 0.16 units.
+
 Power
 ~~~~~
 
@@ -263,6 +343,8 @@ With the latch cleared early, CLK to flag is met at every crossing (0.874 ns at 
 The kick-back bench divides flag 1's whole threshold by its imbalance of 8 units, so the offset alone reads as 0.0018 to 0.0038 there. Net of it, normal-mode kick-back is within the budget at every crossing, and what is left over the budget is the test mode at slow_cold and at ss_bcs_hot. It is listed in signoff/pending as kickback_crossings, because the kick-back row is held at typical while the macro runs at every corner.
 
 The test trip at slow_cold (trip bench, flag 1) stopped with the normal-mode threshold outside its bracket of +/-0.16 units: flag 1 read high at both ends. With the bootstrapped front end and the first-cut core it gave a gap of 0.00 units and a gain of 1.023 there (schematic core, run of the same day before the core was revised). The cause on the drawn core was not found, and the case is listed in signoff/pending as trip_slow_cold.
+
+With the bracketed search (trip bench, flag 1, slow_cold, signoff sim run of 2026-12-24) the normal-mode search widened three times and read high at every trial down to -0.1925 units, next to the end of band 4's input range at -0.2 units, so the bench now stops there with the threshold below its reach. The node difference before the clock fell only from +3.58 mV at -0.015 units to +1.20 mV at -0.1925 units, 13 mV a unit against 33 at typical, while the test-mode search found the trip point at -0.050 units after one widening, where the decisions alternate at -0.75 mV. At that slope the normal-mode threshold lies near -0.34 units.
 
 Model and logic
 ---------------
