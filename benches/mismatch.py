@@ -86,6 +86,8 @@ def main():
         low, high = search.replay(steps[:, :4], steps[:, 4:], PLAN)
         check_range(base, inverse, steps[:, :4])
         voltages = base + inverse @ ((low + high) / 2)
+        if np.abs(voltages).max() > search.FULL_SCALE + 1e-9:
+            raise search.SearchError("a bisected band lies outside VCM +/- 0.4 V")
         thresholds = matrix @ voltages
     except search.SearchError as error:
         print(f"mismatch: {error}", file=sys.stderr)

@@ -366,3 +366,11 @@ def test_trip_garbled_records(damage, message):
     text = damage(trip_records((-0.005, -0.02), (0.0329, 0.0329)))
     with pytest.raises(search.SearchError, match=message):
         trip.mode_results(text, 1, 3.0)
+
+
+def test_mismatch_trials_in_range():
+    base, _, _ = search.mismatch_base(WEIGHTS, mismatch.BRACKET, 1)
+    inverse = search.right_inverse(WEIGHTS)
+    mismatch.check_range(base, inverse, [[1.2, -1.2, 1.2, -1.2], [0.0, 0.0, 0.0, 0.0]])
+    with pytest.raises(search.SearchError, match="step 1 put band"):
+        mismatch.check_range(base, inverse, [[0.0, 0.0, 0.0, 0.0], [-3.0, 0.0, 0.0, 0.0]])
