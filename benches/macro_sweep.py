@@ -133,9 +133,12 @@ def cell(run):
 
 
 def missed_flags(run):
-    """Missed flags of a run as (same at both reads, differing), from the bench's own lines in its ngspice log."""
+    """Missed flags of a run as (same at both reads, differing), from the lines that the bench prints.
+
+    The bench prints them into command.log, and did into run.log while it was a plain deck.
+    """
     same = differing = 0
-    for log in run.folder.glob("spec/macro/*/run.log"):
+    for log in [*run.folder.glob("spec/macro/*/command.log"), *run.folder.glob("spec/macro/*/run.log")]:
         for early, late, expected in re.findall(r"flags read ([01 ]+) and ([01 ]+), expected ([01 ]+)", log.read_text()):
             for first, second, right in zip(early.split(), late.split(), expected.split()):
                 if first != right or second != right:
@@ -170,7 +173,7 @@ def rate_sweep(jobs, from_logs, resume):
     found = {(run.corner, run.changes[0][1]): run for run in runs}
     rows = [[str(rate), f"{1e3 / rate:.3f}", *(cell(found[(corner, period(rate))]) for corner in RATE_CORNERS)] for rate in RATES]
     lines = ["Clock rate sweep", "================", ""]
-    lines += ["The macro bench (benches/macro.sp) is run on the 64 reference vectors at clock rates from 150 to 300 MS/s, "
+    lines += ["The macro bench (benches/macro.py) is run on the 64 reference vectors at clock rates from 150 to 300 MS/s, "
               "at typical and at ss_bcs_hot. ss_bcs_hot is ss devices at 1.08 V and 125 C with bcs passives, and it is "
               "the slowest crossing of benches/crossings.toml in the crossings table of doc/design_notes.rst, with the "
               "longest decision (0.674 ns) and the longest CLK to flag (0.874 ns). Each cell gives the flags correct of 256 "
@@ -257,7 +260,7 @@ def reference_sweep(jobs, passes, from_logs, resume):
     save(runs, out, list(REFERENCES.values()))
 
     lines = ["Reference impedance sweep", "=========================", ""]
-    lines += ["The macro bench (benches/macro.sp) is run on the 64 reference vectors at 200 MS/s with a larger source "
+    lines += ["The macro bench (benches/macro.py) is run on the 64 reference vectors at 200 MS/s with a larger source "
               "resistance in series with VCM (rsource_vcm) or with VRST (rsource_vrst), the other staying at the bench's "
               f"{NOMINAL_OHM} ohm, at typical and at slow. Each cell gives the flags correct of 256 and the VDD power over "
               "the settled conversions.", ""]

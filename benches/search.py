@@ -184,10 +184,10 @@ def macro_circuit(paths, top):
     The deck's own supply level goes, because the header sets the corner's.
     """
     text = (ROOT / "benches" / "macro.sp").read_text()
-    head, found, _ = text.partition(".control")
-    if not found:
-        raise SearchError("the macro bench has no control block")
-    _, _, circuit = head.partition("\n")
+    head = re.split(r"(?im)^\.(?:control|end)\s*$", text)
+    if len(head) < 2:
+        raise SearchError("the macro bench's circuit has no .end line")
+    _, _, circuit = head[0].partition("\n")
     circuit = re.sub(r"(?m)^\.param vdd\s*=.*$", "", circuit)
     for old, new in ((".include ../spice/nensign.spice", f'.include "{top}"'),
                      (".include macro_stimulus.inc", f'.include "{ROOT / "benches" / "macro_stimulus.inc"}"')):

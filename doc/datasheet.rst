@@ -182,7 +182,7 @@ The threshold and power rows are open with three recorded attempts each in doc/d
 Energy
 ------
 
-VDD energy a conversion by block, from the energy bench (every block of the top cell on a supply of its own, typical, 64 reference vectors, drawn core, sim):
+VDD energy a conversion by block, from the macro bench, which puts every block group of the top cell on a supply of its own and takes the power row from the same run (typical, 64 reference vectors, drawn core, signoff sim of 2026-12-24):
 
 .. list-table::
    :header-rows: 1

@@ -98,10 +98,16 @@ Switch bench hold
 Stress bench and inline comments
    The stress and energy benches read the top cell, and an instance line with a "$" comment lost its cell name, so the reset booster's devices were left out of the stress figures. Both parsers now cut the line at "$".
 
+Split supplies and the top cell's neighbours
+   The macro bench writes a copy of the top cell with one VDD port a block group. The first copy left out the other subcircuits of the top cell's file, so the behavioural top of the bench tests, which defines its loads beside it, failed on an unknown subcircuit. The copy now replaces the top cell in place. An element other than an instance on VDD stops the bench, because VDD is no net of the copy and the element would float.
+
+Quoted miss records
+   ngspice keeps the quotes of an echo inside a while loop, so the macro bench's miss records reached the reader quoted and were taken as garbled. The reader strips the quotes, as the searches' reader does.
+
 Power
 ~~~~~
 
-The energy bench runs the macro deck with every block of the top cell on a supply of its own (typical, 64 reference vectors). The power row stays open.
+The energy split comes from the macro bench, which puts every block group of the top cell on a supply of its own, so the split and the power row come from one run (typical, 64 reference vectors). Until 2026-12-23 a separate energy bench ran the same deck again for it. The power row stays open.
 
 .. list-table::
    :header-rows: 1

@@ -14,6 +14,8 @@ from conftest import requires_ngspice
 
 WEIGHTS = search.reference_weights()
 GAIN = 0.0306
+# two loads on VDD, 10 kohm together, drawing four fifths and one fifth of the power
+LOADS = {"load_a": 12.5e3, "load_b": 50e3}
 LOAD_OHM = 10e3
 PIN_CAPACITANCE = 100e-15
 
@@ -24,7 +26,9 @@ def behavioural_top(offsets=(0, 0, 0, 0), signs=(1, 1, 1, 1), test_gain=1.0):
     """A macro stand-in: ideal node pairs, an ideal comparator with offsets (volts), a master-slave hold."""
     lines = [".subckt nensign VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 VCM VRST TVT TEST CLK FLAG0 FLAG1 FLAG2 FLAG3 VDD VSS",
              ".model hold sw vt=0.6 vh=0.05 ron=100 roff=1e12",
-             f"Rload VDD VSS {LOAD_OHM}",
+             "xload_a VDD VSS load_a",
+             "xload_b VDD VSS load_b",
+             "xflags slave0 slave1 slave2 slave3 FLAG0 FLAG1 FLAG2 FLAG3 VDD VSS flag_out",
              "Rdelay CLK clkd 1k",
              "Cdelay clkd VSS 0.5p",
              "Bclockbar clockbar VSS V = 1.2 - v(CLK)",
@@ -44,26 +48,16 @@ def behavioural_top(offsets=(0, 0, 0, 0), signs=(1, 1, 1, 1), test_gain=1.0):
                   f"Cmaster{flag} master{flag} VSS 10f",
                   f"Bbuffer{flag} buffer{flag} VSS V = v(master{flag})",
                   f"Sslave{flag} buffer{flag} slave{flag} slaveclock VSS hold",
-                  f"Cslave{flag} slave{flag} VSS 10f",
-                  f"Bflag{flag} FLAG{flag} VSS V = v(VDD)*(0.5 + 0.5*tanh(50*(v(slave{flag}) - 0.6)))"]
-    lines += [".ends nensign",
-              ".subckt matrix B0 B1 B2 B3 B4 B5 B6 B7 T VCM P0 N0 P1 N1 P2 N2 P3 N3 VSS"]
+                  f"Cslave{flag} slave{flag} VSS 10f"]
+    lines += [".ends nensign", ".subckt flag_out S0 S1 S2 S3 FLAG0 FLAG1 FLAG2 FLAG3 VDD VSS"]
+    lines += [f"Bflag{flag} FLAG{flag} VSS V = v(VDD)*(0.5 + 0.5*tanh(50*(v(S{flag}) - 0.6)))" for flag in range(4)]
+    lines.append(".ends flag_out")
+    for name, ohm in LOADS.items():
+        lines += [f".subckt {name} VDD VSS", f"R1 VDD VSS {ohm}", f".ends {name}"]
+    lines.append(".subckt matrix B0 B1 B2 B3 B4 B5 B6 B7 T VCM P0 N0 P1 N1 P2 N2 P3 N3 VSS")
     lines += [f"R{port} {port} VSS 1e9" for port in "B0 B1 B2 B3 B4 B5 B6 B7 T".split()]
     lines.append(".ends matrix")
     return "\n".join(lines) + "\n"
-
-
-def macro(tmp_path, root, top, extra=""):
-    (tmp_path / "top.spice").write_text(top)
-    deck = (root / "benches" / "macro.sp").read_text()
-    deck = deck.replace(".include ../spice/nensign.spice", f".include {tmp_path / 'top.spice'}")
-    deck = deck.replace(".include macro_stimulus.inc", f".include {root / 'benches' / 'macro_stimulus.inc'}")
-    deck = deck.replace("\n.end\n", f"\n.option method=gear reltol=1e-4\n{extra}\n.end\n")
-    (tmp_path / "macro.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "macro.sp"], cwd=tmp_path, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    assert not re.search(r"(?m)^\s*error\b", text, re.I), text[-2000:]
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
 @pytest.fixture(scope="module")
@@ -78,27 +72,44 @@ def expected_input_charge(vectors):
 
 
 def test_macro_known_answers(tmp_path, root, vectors):
-    figures = macro(tmp_path, root, behavioural_top())
+    code, figures, error = command(tmp_path, root, "macro.py", behavioural_top())
+    assert code == 0, error
     assert figures["flags_correct"] == 256
     assert figures["vdd_power_mw"] == pytest.approx(1.2 ** 2 / LOAD_OHM * 1e3, rel=1e-3)
     assert figures["input_charge_pc"] == pytest.approx(expected_input_charge(vectors), rel=0.02)
+    assert figures["energy_load_a_pj"] == pytest.approx(1.2 ** 2 / LOADS["load_a"] * 5e-9 * 1e12, rel=1e-3)
+    assert figures["energy_load_b_pj"] == pytest.approx(1.2 ** 2 / LOADS["load_b"] * 5e-9 * 1e12, rel=1e-3)
+    assert figures["energy_flag_out_pj"] == pytest.approx(0, abs=1e-3)
+    assert figures["energy_total_pj"] == pytest.approx(figures["vdd_power_mw"] * 5, rel=1e-3)
 
 
 def test_macro_counts_misses(tmp_path, root, vectors):
     # flag 2 inverted misses every vector, and flag 1 with an offset of 0.6 units misses the ones below it
     offset = 0.6
-    figures = macro(tmp_path, root, behavioural_top(offsets=(0, offset * GAIN, 0, 0), signs=(1, 1, -1, 1)))
+    top = behavioural_top(offsets=(0, offset * GAIN, 0, 0), signs=(1, 1, -1, 1))
+    code, figures, error = command(tmp_path, root, "macro.py", top)
+    assert code == 0, error
     dots = np.array([row["dot1"] for row in vectors[2:]])
     assert figures["flags_correct"] == 256 - 64 - int(((dots > 0) & (dots < offset)).sum())
 
 
 def test_macro_at_250(tmp_path, root, vectors):
-    figures = macro(tmp_path, root, behavioural_top(), ".param tclk=4e-9")
+    code, figures, error = command(tmp_path, root, "macro.py", behavioural_top(), at={"tclk": "4e-9"})
+    assert code == 0, error
     assert figures["flags_correct"] == 256
     assert figures["vdd_power_mw"] == pytest.approx(1.2 ** 2 / LOAD_OHM * 1e3, rel=1e-3)
+    assert figures["energy_load_a_pj"] == pytest.approx(1.2 ** 2 / LOADS["load_a"] * 4e-9 * 1e12, rel=1e-3)
+    assert "tclk=4e-9" in (tmp_path / "macro.sp").read_text()
 
 
-def command(tmp_path, root, script, top, *arguments, flag=None):
+def test_macro_supply_off_an_instance(tmp_path, root):
+    top = behavioural_top().replace("xload_b VDD VSS load_b", "Rload_b VDD VSS 50e3")
+    code, figures, error = command(tmp_path, root, "macro.py", top)
+    assert code != 0 and not figures
+    assert "Rload_b" in error
+
+
+def command(tmp_path, root, script, top, *arguments, flag=None, at=None):
     (tmp_path / "top.spice").write_text(top)
     (tmp_path / "header.spice").write_text(".option method=gear reltol=1e-4\n.temp 27\n.param vdd=1.2\n")
     (tmp_path / "cells.spice").write_text("* no cells\n")
@@ -106,6 +117,7 @@ def command(tmp_path, root, script, top, *arguments, flag=None):
                        SIGNOFF_DIR=str(tmp_path))
     if flag is not None:
         environment["SIGNOFF_FLAG"] = str(flag)
+    environment.update({f"SIGNOFF_{name.upper()}": value for name, value in (at or {}).items()})
     done = subprocess.run([sys.executable, str(root / "benches" / script), "--top", str(tmp_path / "top.spice"), *arguments],
                           cwd=root, capture_output=True, text=True, env=environment)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}

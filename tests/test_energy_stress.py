@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import energy
+import macro
 import stress
 
 TOP = """.subckt nensign VIN0 CLK FLAG0 VDD VSS
@@ -16,7 +16,7 @@ XCWB0 B0 VSS cparasitic c=5f
 
 
 def test_split_supplies():
-    text, groups = energy.split_supplies(TOP)
+    text, groups = macro.split_supplies(TOP)
     assert groups == ["phase_gen", "boosters", "reset_line", "band_switches", "core"]
     header = text.split("\n")[0].split()
     assert header[1] == "nensign_split"
@@ -25,24 +25,51 @@ def test_split_supplies():
     assert "xboostr RST RSTH VDD_reset_line VSS gate_boost kick=24u" in text
     assert "sized" not in text
     assert "XCWB0 B0 VSS cparasitic c=5f" in text
-    with pytest.raises(energy.EnergyError):
-        energy.split_supplies(TOP.replace(" VDD", " VDDA"))
+    with pytest.raises(macro.MacroError, match="no VDD port"):
+        macro.split_supplies(TOP.replace(" VDD", " VDDA"))
+    with pytest.raises(macro.MacroError, match="CWB0"):
+        macro.split_supplies(TOP.replace("XCWB0 B0 VSS", "CWB0 B0 VDD"))
 
 
-def test_energies(tmp_path):
-    records = tmp_path / "records"
-    records.write_text("conversions 64 1.2 5e-09\nsupply core -6.4e-11\nsupply phase_gen -3.2e-11\n")
-    energy_pj, period = energy.energies(records, ["core", "phase_gen"])
-    assert energy_pj["core"] == pytest.approx(1.2)
-    assert energy_pj["phase_gen"] == pytest.approx(0.6)
-    assert period == pytest.approx(5e-9)
-    with pytest.raises(energy.EnergyError, match="no charge"):
-        energy.energies(records, ["core", "reset_line"])
-    records.write_text("conversions 64 1.2 5e-09\nsupply core x\n")
-    with pytest.raises(energy.EnergyError, match="garbled"):
-        energy.energies(records, ["core"])
-    with pytest.raises(energy.EnergyError, match="no record file"):
-        energy.energies(tmp_path / "missing", ["core"])
+RECORDS = """conversions 64 1.2 5e-09
+correct 254
+supply core 1.28e-10
+supply phase_gen 3.2e-11
+"missed 7 1 0 1 1 1 0 1 1 1 0 0 1"
+"missed 9 0 0 0 0 1 0 0 0 1 0 0 0"
+inputs 3.2e-11
+"""
+
+
+def test_figures():
+    found = macro.figures(RECORDS, ["core", "phase_gen"])
+    assert found["flags_correct"] == 254
+    assert found["energy"] == {"core": pytest.approx(2.4), "phase_gen": pytest.approx(0.6)}
+    assert found["energy_total_pj"] == pytest.approx(3.0)
+    assert found["vdd_power_mw"] == pytest.approx(0.6)
+    assert found["input_charge_pc"] == pytest.approx(0.5)
+    assert found["misses"] == [(7, [1, 0, 1, 1], [1, 0, 1, 1], [1, 0, 0, 1]), (9, [0, 0, 0, 0], [1, 0, 0, 0], [1, 0, 0, 0])]
+    with pytest.raises(macro.MacroError, match="wrong flags"):
+        macro.figures(RECORDS.replace("correct 254", "correct 255"), ["core", "phase_gen"])
+    with pytest.raises(macro.MacroError, match="no charge"):
+        macro.figures(RECORDS, ["core", "reset_line"])
+    with pytest.raises(macro.MacroError, match="garbled"):
+        macro.figures(RECORDS.replace("supply core 1.28e-10", "supply core x"), ["core"])
+    with pytest.raises(macro.MacroError, match="garbled"):
+        macro.figures(RECORDS.replace('1 0 0 1"\n', '1 0 0"\n'), ["core"])
+    with pytest.raises(macro.MacroError, match="inputs"):
+        macro.figures(RECORDS.replace("inputs 3.2e-11\n", ""), ["core"])
+    with pytest.raises(macro.MacroError, match="repeated"):
+        macro.figures(RECORDS + RECORDS, ["core", "phase_gen"])
+    with pytest.raises(macro.MacroError):
+        macro.figures("", ["core"])
+
+
+def test_set_parameters():
+    circuit = ".param tclk=5n\n.param vcm=0.6\n.param rsource_vcm=20\nVperiod period 0 {tclk}\n"
+    changed = macro.set_parameters(circuit, {"SIGNOFF_TCLK": "4e-09", "SIGNOFF_RSOURCE_VCM": "1000", "SIGNOFF_CORNER": "slow"})
+    assert changed == ".param tclk=4e-09\n.param vcm=0.6\n.param rsource_vcm=1000\nVperiod period 0 {tclk}\n"
+    assert macro.set_parameters(circuit, {}) == circuit
 
 
 NETLIST = """.subckt boost PHI LINE VDD VSS
@@ -89,3 +116,17 @@ def test_waveforms(tmp_path):
         stress.waveforms(path, ["a", "b"])
     with pytest.raises(stress.StressError):
         stress.waveforms(tmp_path / "missing.txt", ["a"])
+
+
+def test_macro_deck(root, monkeypatch):
+    paths = {"header": root / "header.spice", "netlist": root / "cells.spice", "top": root / "spice" / "nensign.spice"}
+    text = macro.deck(paths, ["phase_gen", "core"], root / "split.spice", "macro.records", {"SIGNOFF_TCLK": "4e-09"})
+    assert "Vdd_phase_gen vdd_phase_gen 0 {vdd}\nVdd_core vdd_core 0 {vdd}\n" in text
+    assert "Vdd vdd 0" not in text
+    assert "clk flag0 flag1 flag2 flag3 vdd_phase_gen vdd_core 0 nensign_split\n" in text
+    assert ".param tclk=4e-09\n" in text and ".param tclk=5n" not in text
+    assert 'echo "supply core $&drawn" >> macro.records' in text
+    circuit = macro.search.macro_circuit(paths, root / "split.spice")
+    monkeypatch.setattr(macro.search, "macro_circuit", lambda *_: circuit.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 1.2"))
+    with pytest.raises(macro.MacroError, match="supply or instance"):
+        macro.deck(paths, ["core"], root / "split.spice", "macro.records", {})

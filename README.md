@@ -52,7 +52,7 @@ The core is drawn (make layout) and every bench of signoff/nensign.toml simulate
 | flow_slack, worst setup and hold slack of the routed controller with a 5 % derate | at least 0 | 0.180 ns, hold at slow (CI) | slow and fast | met |
 | flow_routed, route violations | 0 | 0 (CI) | | met |
 
-VDD energy a conversion, by block (energy bench, typical, drawn core, sim):
+VDD energy a conversion, by block, printed by the macro bench with every block group of the top cell on a supply of its own (typical, drawn core, signoff sim of 2026-12-24, the same to the last digit shown as the separate energy run of 2026-12-23):
 
 | Block | pJ |
 |---|---|
@@ -112,7 +112,7 @@ CI runs `.ci/run`, which installs what it uses and runs `make test`.
 | layout/ | the script that draws the core, and the one that makes its pictures in doc/ |
 | weights/ | the reference matrix and its seeded generator |
 | netlist/ | the matrix writer |
-| benches/ | ngspice decks, the search, offset, energy and stress benches, and the crossing corners |
+| benches/ | ngspice decks, the macro, search, offset and stress benches, and the crossing corners |
 | tests/ | pytest, the reference vectors (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the configurations (nensign.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
 | model/ | the real-number model, its weight include writer and the error-rate check |
