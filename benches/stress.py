@@ -7,12 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import make_stress_vectors  # noqa: E402
 import search  # noqa: E402
 
-CONVERSIONS = 10
-# the test-mode lines are lifted only with TEST high, so the second half runs in test mode
-TEST_FROM = 5
+VECTORS = ROOT / "tests" / "cases" / "stress_vectors.csv"
+STIMULUS = ROOT / "benches" / "stress_stimulus.inc"
 # a net counts as boosted once it leaves the rails by more than this. logic nets ring up to
 # about 0.25 V past the rails on the kick capacitors' edges, and the boosters lift by 0.4 vdd
 MARGIN = 0.3
@@ -72,13 +74,19 @@ def devices(cells, top, top_nets, path="xdut"):
     return found, standard
 
 
-def deck(paths, nets, data, stop):
-    """The macro bench's circuit for the first conversions, writing every listed net to a file."""
+def deck(paths, nets, data, conversions):
+    """The macro bench's circuit on the stress vectors, one period past the last, writing every listed net to a file.
+
+    The stress stimulus drives the bands, TVT and TEST, so the macro bench's own sources of them go.
+    """
     circuit = search.macro_circuit(paths, paths["top"])
-    still = "Vtest test_source 0 0"
-    if still not in circuit:
-        raise StressError("the macro bench no longer drives TEST with a fixed source")
-    circuit = circuit.replace(still, f"Vtest test_source 0 PWL(0 0 {TEST_FROM * 5e-9:.4g} 0 {TEST_FROM * 5e-9 + 1e-10:.4g} {{vdd}})")
+    fixed = ["Vtvt tvt_source 0 {vcm}", "Vtest test_source 0 0", f'.include "{ROOT / "benches" / "macro_stimulus.inc"}"']
+    missing = [line for line in fixed if circuit.count(line) != 1]
+    if missing:
+        raise StressError("the macro bench no longer has the line " + "; ".join(missing))
+    for line in fixed[:2]:
+        circuit = circuit.replace(line, "")
+    circuit = circuit.replace(fixed[2], f'.include "{STIMULUS}"')
     probes = " ".join(f"v({name})" for name in nets)
     return "\n".join(["Nensign device stress on the boosted nets",
                       f'.include "{paths["header"]}"',
@@ -86,7 +94,9 @@ def deck(paths, nets, data, stop):
                       circuit,
                       ".control",
                       f"save {probes}",
-                      f"tran 10p {stop} 0 10p",
+                      "let period = @vperiod[dc]",
+                      f"let tstop = {conversions + 1}*period",
+                      "tran 10p $&tstop 0 10p",
                       "set wr_singlescale",
                       f"wrdata {data} {probes}",
                       ".endc",
@@ -133,14 +143,15 @@ def main():
                       | {name for _, pins in standard for name in pins} - {"0"})
         data = paths["folder"] / "stress_waveforms.txt"
         data.unlink(missing_ok=True)
-        search.run(paths["folder"], deck(paths, nets, data.name, f"{(CONVERSIONS + 2) * 5e-9:.4g}"), "stress")
+        conversions = len(make_stress_vectors.read(VECTORS))
+        search.run(paths["folder"], deck(paths, nets, data.name, conversions), "stress")
         supply = float(re.search(r"(?m)^\.param vdd\s*=\s*(\S+)", Path(paths["header"]).read_text()).group(1))
         levels = waveforms(data, nets)
         boosted, touched, gate_source, gate_drain = worst(found, levels, supply)
         pins = [name for name, pins in standard if boosted & set(pins)]
         if pins:
             raise StressError("a boosted net reaches a standard cell: " + ", ".join(pins))
-    except (StressError, search.SearchError, AttributeError) as error:
+    except (StressError, search.SearchError, AttributeError, OSError, ValueError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
 

@@ -104,6 +104,43 @@ Split supplies and the top cell's neighbours
 Quoted miss records
    ngspice keeps the quotes of an echo inside a while loop, so the macro bench's miss records reached the reader quoted and were taken as garbled. The reader strips the quotes, as the searches' reader does.
 
+Stress on the test line
+   The stress bench ran the first ten reference vectors with TVT held at VCM, so the test line switch never saw TVT at VCM - 0.4 V under its boosted gate. The bench now runs tests/cases/stress_vectors.csv: the two warm-up vectors, every band and TVT from +0.4 V to -0.4 V and back in normal mode, the two reference vectors with the largest swing after the vectors before them (11 to 12 and 13 to 14, every band reversed, dot-product steps of 16.0 and 12.8 units), and the reversal again in test mode. That is 12 conversions in place of 11, and the two runs of the stress rows took 313 core-seconds against 247 before. The worst device is now the test line switch (xmux.xmn). The near-margin decision of reference vector 2 pulled two inner nodes of flag 0's latch 0.47 V below ground at fast, and no full-scale vector does, so they drop out of the boosted nets (133 devices in place of 136). The three devices on them read 1.427 V before and 1.422 V after, under the new worst. Largest V_GS and V_GD by block, from the waveforms of both runs (signoff sim, 2026-12-24):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - fast, before
+        - fast, after
+        - ff 1.08 V 125 C, before
+        - ff 1.08 V 125 C, after
+      * - band switches
+        - 1.499, 1.490
+        - 1.507, 1.492
+        - 1.161, 1.129
+        - 1.161, 1.131
+      * - boosters of BB, BC and BT
+        - 1.445, 1.459
+        - 1.444, 1.460
+        - 1.171, 1.178
+        - 1.195, 1.224
+      * - reset line booster
+        - 1.355, 1.408
+        - 1.355, 1.408
+        - 1.106, 1.138
+        - 1.106, 1.139
+      * - core
+        - 1.427, 1.427
+        - 1.427, 1.427
+        - 1.153, 1.153
+        - 1.153, 1.153
+      * - test_mux
+        - 1.446, 1.394
+        - 1.574, 1.572
+        - 1.170, 1.132
+        - 1.251, 1.250
+
 Power
 ~~~~~
 
@@ -166,7 +203,7 @@ The bootstrapped band gates saved 0.16 pJ and the equalizing reset 0.39 pJ, but 
 Crossings
 ~~~~~~~~~
 
-Each block's shortest bench is run once at the crossings of benches/crossings.toml by `make crossings`, outside CI, on the drawn core (run of 2026-12-23 with the latch cleared early; switch, droop and stress read as on the commit that added the drawn core). slow_cold is ss, 1.08 V, -40 C with wcs passives; ff_hot_low is ff, 1.08 V, 125 C with bcs passives; ss_bcs_hot is ss, 1.08 V, 125 C with bcs passives; ff_wcs_cold is ff, 1.32 V, -40 C with wcs passives. The macro itself was not run at the crossings.
+Each block's shortest bench is run once at the crossings of benches/crossings.toml by `make crossings`, outside CI, on the drawn core (run of 2026-12-23 with the latch cleared early; switch, droop and stress read as on the commit that added the drawn core). The stress figures of the crossings come from the first ten reference vectors, before the stress bench moved to full-scale reversals. slow_cold is ss, 1.08 V, -40 C with wcs passives; ff_hot_low is ff, 1.08 V, 125 C with bcs passives; ss_bcs_hot is ss, 1.08 V, 125 C with bcs passives; ff_wcs_cold is ff, 1.32 V, -40 C with wcs passives. The macro itself was not run at the crossings.
 
 .. list-table::
    :header-rows: 1

@@ -118,6 +118,19 @@ def test_waveforms(tmp_path):
         stress.waveforms(tmp_path / "missing.txt", ["a"])
 
 
+def test_stress_deck(root, monkeypatch):
+    paths = {"header": root / "header.spice", "netlist": root / "cells.spice", "top": root / "spice" / "nensign.spice"}
+    text = stress.deck(paths, ["xdut.bc", "vdd"], "waves.txt", 12)
+    assert f'.include "{stress.STIMULUS}"' in text and "macro_stimulus.inc" not in text
+    assert "Vtvt tvt_source 0 {vcm}" not in text and "Vtest test_source 0 0" not in text
+    assert "Rtvt tvt_source tvt 500" in text
+    assert "let tstop = 13*period" in text
+    circuit = stress.search.macro_circuit(paths, paths["top"])
+    monkeypatch.setattr(stress.search, "macro_circuit", lambda *_: circuit.replace("Vtest test_source 0 0", "Vtest test_source 0 {vdd}"))
+    with pytest.raises(stress.StressError, match="Vtest"):
+        stress.deck(paths, ["vdd"], "waves.txt", 12)
+
+
 def test_macro_deck(root, monkeypatch):
     paths = {"header": root / "header.spice", "netlist": root / "cells.spice", "top": root / "spice" / "nensign.spice"}
     text = macro.deck(paths, ["phase_gen", "core"], root / "split.spice", "macro.records", {"SIGNOFF_TCLK": "4e-09"})

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import make_stimulus
+import make_stress_vectors
 import make_vectors
 import weights
 
@@ -101,3 +102,71 @@ def test_garbled_vectors(tmp_path):
     bad.write_text("")
     with pytest.raises(ValueError):
         make_vectors.read(bad)
+
+
+@pytest.fixture(scope="module")
+def stress_rows(root):
+    return make_stress_vectors.read(root / "tests" / "cases" / "stress_vectors.csv")
+
+
+def test_stress_reversals(stress_rows):
+    assert [row["kind"] for row in stress_rows[:2]] == ["warmup", "warmup"]
+    for mode in (0, 1):
+        levels = [bands(row)[0] for row in stress_rows if row["kind"] == "full_reversal" and row["test"] == mode]
+        rows = [row for row in stress_rows if row["kind"] == "full_reversal" and row["test"] == mode]
+        assert len(rows) == 3
+        assert all(np.allclose(bands(row), levels[index]) and row["tvt"] == levels[index] for index, row in enumerate(rows))
+        assert np.allclose(np.abs(levels), 0.4) and levels[0] == levels[2] == -levels[1]
+    # test mode is the tail, so TEST rises once
+    modes = [row["test"] for row in stress_rows]
+    assert modes == sorted(modes) and modes[-1] == 1
+
+
+def test_stress_largest_swings(stress_rows, rows, matrix):
+    picked = [row["reference"] for row in stress_rows if row["kind"] == "largest_swing"]
+    assert picked == [11, 12, 13, 14]
+    for row in stress_rows:
+        if row["reference"] >= 0:
+            assert np.allclose(bands(row), bands(rows[row["reference"]]))
+    steps = {k: make_stress_vectors.swing(matrix, bands(rows[k - 1]), bands(rows[k])) for k in range(3, 66)}
+    assert steps[12] == (pytest.approx(6.4), pytest.approx(16.0))
+    assert all(steps[k] <= steps[14] for k in steps if k not in (12, 14))
+
+
+def test_largest_swings_in_both_orders():
+    # the step out of the warm-up rows is the largest of all and must not count
+    matrix = np.eye(2)
+    warmup = [[-2.0, 2.0], [-2.0, 2.0]]
+    steps = [[0.0, 0.0], [0.4, -0.4], [0.3, -0.3]]
+    assert make_stress_vectors.largest_swings(matrix, np.array(warmup + steps), 1) == [3]
+    assert make_stress_vectors.largest_swings(matrix, np.array(warmup + steps[::-1]), 1) == [4]
+    assert make_stress_vectors.largest_swings(matrix, np.array(warmup + steps), 2) == [3, 4]
+    # equal summed steps fall to the larger dot-product step
+    vectors = np.array([[0, 0], [0, 0], [0, 0], [0.4, 0.0], [0.2, 0.2]])
+    assert make_stress_vectors.largest_swings(np.array([[1.0, 0.0]]), vectors, 1) == [3]
+    assert make_stress_vectors.largest_swings(np.array([[0.0, 1.0]]), vectors, 1) == [4]
+
+
+def test_stress_vectors_regenerate(root, matrix, rows, tmp_path):
+    output = tmp_path / "stress_vectors.csv"
+    make_stress_vectors.write(output, make_stress_vectors.build(matrix, rows), "tests/cases/vectors.csv")
+    assert output.read_text() == (root / "tests" / "cases" / "stress_vectors.csv").read_text()
+
+
+def test_stress_stimulus_regenerates(root, stress_rows):
+    text = make_stimulus.render_stress(stress_rows, "tests/cases/stress_vectors.csv")
+    assert text == (root / "benches" / "stress_stimulus.inc").read_text()
+    assert "Vtvt tvt_source 0 PWL(" in text and "Vtest test_source 0 PWL(" in text and "Vexpect" not in text
+    assert "+ {9*tclk+1.3n} {vdd}" in text
+
+
+def test_garbled_stress_vectors(root, tmp_path):
+    good = (root / "tests" / "cases" / "stress_vectors.csv").read_text()
+    bad = tmp_path / "stress_vectors.csv"
+    for garbled in (good.replace("0,warmup,0,0,", "0,warmup,0,2,"), good.replace("0,warmup,0,0,", "0,warmup,0,x,"),
+                    good.replace(",tvt,", ",tv,"), ""):
+        bad.write_text(garbled)
+        with pytest.raises(ValueError):
+            make_stress_vectors.read(bad)
+    with pytest.raises(OSError):
+        make_stress_vectors.read(tmp_path / "missing.csv")

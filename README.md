@@ -42,8 +42,8 @@ The core is drawn (make layout) and every bench of signoff/nensign.toml simulate
 | t_line_mv, test line off VCM during evaluation, 0.4 V on every band | printed by the switch bench | 54.8 mV (spike at the start of evaluation) | slow_cold | printed, no row |
 | kickback_normal, kickback_test, k per unit of weight imbalance | +/- 0.0025 | 0.0020, 0.0018 (sim) | typical | met |
 | float_droop, differential droop over 2.5 ns | +/- 0.3 mV | 0.0005 mV (CI) | slow | met |
-| stress_vgs, stress_vgd, gate stress on boosted nets (project rows) | at most 1.65 V | 1.499 V, 1.490 V (CI) | fast | met |
-| stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.171 V, 1.178 V | ff, 1.08 V, 125 C | met |
+| stress_vgs, stress_vgd, gate stress on boosted nets, full-scale reversals (project rows) | at most 1.65 V | 1.574 V, 1.572 V (test line switch, signoff sim, 2026-12-24) | fast | met (1.499 V, 1.490 V on the first reference vectors) |
+| stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.251 V, 1.250 V (signoff sim, 2026-12-24) | ff, 1.08 V, 125 C | met (1.171 V, 1.178 V on the first reference vectors) |
 | core DRC and LVS (signoff/core.toml) | zero errors, match | 0, match | | met |
 | core area (signoff/core.toml) | | 96.0 x 54.2 um, 5201 um2 | | |
 | model_agreement, model against transistors, each flag's threshold | at most 0.03 units | 0.010 units (model bench, CI) | typical | met |
@@ -112,8 +112,8 @@ CI runs `.ci/run`, which installs what it uses and runs `make test`.
 | layout/ | the script that draws the core, and the one that makes its pictures in doc/ |
 | weights/ | the reference matrix and its seeded generator |
 | netlist/ | the matrix writer |
-| benches/ | ngspice decks, the macro, search, offset and stress benches, and the crossing corners |
-| tests/ | pytest, the reference vectors (tests/cases) and planted faults (tests/faults) |
+| benches/ | ngspice decks, the macro, search, offset and stress benches, the stimulus writer and the crossing corners |
+| tests/ | pytest, the reference and stress vectors (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the configurations (nensign.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
 | model/ | the real-number model, its weight include writer and the error-rate check |
 | rtl/ | the scan controller |
