@@ -98,6 +98,197 @@ Switch bench hold
 Stress bench and inline comments
    The stress and energy benches read the top cell, and an instance line with a "$" comment lost its cell name, so the reset booster's devices were left out of the stress figures. Both parsers now cut the line at "$".
 
+Solver settings
+^^^^^^^^^^^^^^^
+
+Every run uses the [spice] options of signoff/nensign.toml (gear, reltol 1e-4, the 1 Tohm shunt), and the macro deck steps at most 50 ps. A conversion of the whole macro costs about 8 core-seconds (macro bench, typical, 2026-12-24). Cheaper settings were first tried on a copy of the typical macro deck cut to eight vectors (scratch, typical, 2026-12-24, each run beside up to two others). There 86 % of the time went to the PSP device load, with 3.8 Newton iterations a time point and 26 % of the time points rejected. Each setting below is added to the present one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Core-seconds
+     - Time points, rejected
+     - vdd_power_mw
+     - input_charge_pc
+   * - present
+     - 86
+     - 5069, 1310
+     - 0.99726
+     - 0.32976
+   * - reltol=2e-4
+     - 67
+     - 3945, 973
+     - 0.99675
+     - 0.33015
+   * - reltol=3e-4
+     - 60
+     - 3395, 798
+     - 0.99643
+     - 0.33125
+   * - chgtol=2e-14
+     - 71
+     - 3992, 954
+     - 0.99687
+     - 0.33031
+   * - chgtol=1e-13
+     - 50
+     - 2485, 518
+     - 0.99400
+     - 0.33398
+   * - abstol=1e-11
+     - 84
+     - 5076, 1311
+     - 0.99726
+     - 0.32984
+   * - max step 20 ps
+     - 95
+     - 5792, 1287
+     - 0.99764
+     - 0.33126
+   * - max step 40 ps
+     - 87
+     - 5154, 1291
+     - 0.99748
+     - 0.33038
+   * - klu
+     - 75
+     - 5073, 1312
+     - 0.99726
+     - 0.32976
+
+reltol and chgtol both widen the truncation-error check, so they buy time points at the same cost in the figures. A shorter max step adds points and a longer one saves none, abstol changes nothing, and maxord=3 gave the present run to the last digit. KLU solves the same equations with fewer core-seconds a Newton iteration. Run alternately on the same deck it took 88 and 80 core-seconds against 107 and 95 for the present solver, which also shows how far the machine's load moves a core-second figure. ngspice 45 refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), which the model bench's noise deck uses. An `option sparse` ahead of `noise` in that deck restores it (scratch deck).
+
+reltol=2e-4 and KLU were then run on the full benches against the present setting (signoff sim, -j 1, 2026-12-24). The decision figures are given for dcm = -0.2, 0 and +0.2 V, and the macro's core-seconds cover its 200 and 250 MS/s decks. "Same" means equal in every printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Corner
+     - Present
+     - reltol=2e-4
+     - klu
+   * - macro, flags_correct at 200 and 250 MS/s
+     - typical
+     - 256, 256
+     - 256, 256
+     - same
+   * - macro, vdd_power_mw
+     - typical
+     - 0.998262
+     - 0.997883
+     - 0.998264
+   * - macro, input_charge_pc
+     - typical
+     - 0.500414
+     - 0.501788 (over)
+     - 0.500403
+   * - macro, flags_correct at 200 and 250 MS/s
+     - slow
+     - 256, 199
+     - 256, 197 (over)
+     - same
+   * - macro, vdd_power_mw
+     - slow
+     - 0.806603
+     - 0.806444
+     - same
+   * - macro, input_charge_pc
+     - slow
+     - 0.710884
+     - 0.711618
+     - same
+   * - decision, delay_ns
+     - typical
+     - 0.430669, 0.400025, 0.397013
+     - 0.432869, 0.402862, 0.391941 (over)
+     - same
+   * - decision, clk_to_flag_ns
+     - typical
+     - 0.571269, 0.540625, 0.537613
+     - 0.573770, 0.543762, 0.532741 (over)
+     - same
+   * - decision, flag_hold_ns
+     - typical
+     - 0.38615, 0.38621, 0.38623
+     - 0.38640, 0.38646, 0.38648
+     - same
+   * - decision, hold_margin_ns
+     - typical
+     - 0.432900, 0.436169, 0.432029
+     - 0.430901, 0.433508, 0.437219 (over)
+     - same
+   * - decision, timeout_margin_ns
+     - typical
+     - 0.107101, 0.130088, 0.135570
+     - 0.107747, 0.133094, 0.139267 (over)
+     - same
+   * - decision, delay_ns
+     - slow
+     - 0.675161, 0.638723, 0.633150
+     - 0.675160, 0.638718, 0.633145
+     - same
+   * - decision, clk_to_flag_ns
+     - slow
+     - 0.875461, 0.839023, 0.833450
+     - 0.875460, 0.839018, 0.833445
+     - same
+   * - decision, flag_hold_ns
+     - slow
+     - 0.60138, 0.60163, 0.60175
+     - 0.60138, 0.60163, 0.60175
+     - same
+   * - decision, hold_margin_ns
+     - slow
+     - 0.692394, 0.697577, 0.698990
+     - 0.692395, 0.697602, 0.699005
+     - same
+   * - decision, timeout_margin_ns
+     - slow
+     - 0.158920, 0.188264, 0.189722
+     - 0.158920, 0.188258, 0.189722
+     - same
+   * - mismatch, error_flag0 to 3 of 6 samples
+     - typical
+     - 24 figures
+     - 1 moved by 2 steps (over)
+     - same
+   * - mismatch, error_flag0 to 3 of 6 samples
+     - slow
+     - 24 figures
+     - 6 moved by 1 to 18 steps (over)
+     - 1 moved by 2 steps (over)
+   * - kickback, k_normal and k_test
+     - typical
+     - 0.00201416, 0.00184326
+     - 0.00201416, 0.00186768
+     - same
+   * - core-seconds, macro
+     - typical, slow
+     - 1083, 972
+     - 1006, 869
+     - 1012, 845
+   * - core-seconds, decision
+     - typical, slow
+     - 236, 252
+     - 209, 238
+     - 207, 195
+   * - core-seconds, mismatch
+     - typical, slow
+     - 611, 650
+     - 538, 460
+     - 543, 449
+   * - core-seconds, kickback
+     - typical
+     - 533
+     - 453
+     - 483
+
+The mismatch figures that moved, in units (present, then the new setting), are sample 5's error_flag0 at typical under reltol=2e-4 (-0.5953, -0.6141), and at slow under reltol=2e-4 sample 3's error_flag0 (-0.0516, -0.0703), sample 4's error_flag0 (0.8109, 0.8203), sample 5's error_flag0 (-0.7641, -0.7828), error_flag2 (1.0641, 0.8953) and error_flag3 (0.7641, 0.7828), and sample 6's error_flag0 (0.4078, 0.4359). Under KLU only sample 5's error_flag0 at slow moved, from -0.7641 to -0.7828 units, exactly as under reltol=2e-4, so that search sits within round-off of one of its decisions.
+
+Neither setting is taken, and the [spice] options stay as they are. reltol=2e-4 moves the input charge at typical by 0.0014 pC, takes two flags off the 250 MS/s figure at slow, moves the decision times at typical by up to 0.005 ns and six mismatch figures by more than a step, and raises k_test by 0.00002 (two steps of its search). On the full typical deck it saved nothing at 200 MS/s (551 core-seconds against about 545) and 15 % at 250 MS/s, although it saved 22 % of the time points on the eight-vector copy, so a short copy is not a fair screen for a tolerance. KLU keeps every macro, decision and kick-back figure and saves about a tenth of the core-seconds of those benches, but the one mismatch figure moved by two bisection steps where one is allowed. KLU also made the switch bench at slow_cold slower, 377 core-seconds against 326, with the same figures apart from t_line_mv (54.7594 against 54.7595 mV). Beyond the table only the switch bench was rerun. The trip, droop, stress, energy, offset, timeout and model benches and signoff/core.toml were not, because no setting was taken.
+
 Power
 ~~~~~
 
