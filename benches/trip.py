@@ -28,6 +28,9 @@ WIDENINGS = 6
 # started from. The read lies below the bracket, so that the first step starts from a low flag,
 # which keeps the figures of the end-trial search (design notes, Benches).
 GAIN_POINT = EXPECTED - 0.16
+# a second read after each search, as far above the expected figure, so that the slope spans the
+# bracket of the end-trial search (+/-0.16) and a path's curvature does not tilt it
+GAIN_HIGH = EXPECTED + 0.16
 CONVERSIONS = 4
 DISCARD = 2
 LIFT = 1.0
@@ -72,18 +75,24 @@ def search_block(label, flag, nodes, set_trial, plan):
     return lines
 
 
+def high_read(label, flag, nodes, set_trial):
+    """Control lines of the read at GAIN_HIGH after a search, four conversions like a step."""
+    lines = [f"let trial = {GAIN_HIGH}"] + set_trial + conversion_lines(flag, nodes, CONVERSIONS)
+    return lines + [search.record_line("trip", f"{label}_gain $&trial $&difference")]
+
+
 def band_level(trial, weight):
     return search.VCM + (trial - LIFT) / weight
 
 
 def control(flag, band, weight, base, nodes):
-    """Each mode starts with one read at GAIN_POINT, then searches; the band starts there at time 0."""
+    """Each mode reads at GAIN_POINT, searches, then reads at GAIN_HIGH; the band starts at GAIN_POINT at time 0."""
     neutral = search.VCM + base[band]
     modes = plans(weight)
     most = modes["normal"].most_steps() + modes["test"].most_steps()
     lines = [".control", f"save v(flag{flag}) v({nodes[0]}) v({nodes[1]})"]
     lines += search.start_lines(3, f"{DISCARD}*period + {search.READ_AFTER_RISE}",
-                                f"{2 * CONVERSIONS + most * CONVERSIONS + 4}*period")
+                                f"{4 * CONVERSIONS + most * CONVERSIONS + 4}*period")
     lines += ["",
               "* normal mode, the one band moved",
               f"let trial = {GAIN_POINT}"]
@@ -93,6 +102,7 @@ def control(flag, band, weight, base, nodes):
     band_trial = [f"let level = {search.VCM} + (trial - {LIFT})/({weight})"]
     band_trial += search.alter_source(f"vvin{band}", "applied", "level") + ["let applied = level"]
     lines += search_block("normal", flag, nodes, band_trial, modes["normal"])
+    lines += high_read("normal", flag, nodes, band_trial)
 
     # TEST is a static pin and settles in the first two of the gain read's four conversions
     lines += ["", "* test mode, TVT moved",
@@ -105,6 +115,7 @@ def control(flag, band, weight, base, nodes):
               f"let applied = {search.VCM + GAIN_POINT:.9f}"]
     tvt_trial = [f"let level = {search.VCM} + trial"] + search.alter_source("vtvt", "applied", "level") + ["let applied = level"]
     lines += search_block("test", flag, nodes, tvt_trial, modes["test"])
+    lines += high_read("test", flag, nodes, tvt_trial)
     lines.append(".endc")
     return lines
 
@@ -126,9 +137,9 @@ def mode_results(text, flag, weight):
             raise search.SearchError(f"flag {flag} in {mode} mode: no search steps recorded")
         low, high = search.replay(steps[:, :1], steps[:, 1:2], plan, [f"flag {flag} in {mode} mode"])
         gain_read = search.records(text, f"{mode}_gain", 2)
-        if len(gain_read) != 1 or not np.isclose(gain_read[0, 0], GAIN_POINT, atol=1e-6):
-            raise search.SearchError(f"flag {flag} in {mode} mode: {len(gain_read)} reads at the gain point, "
-                                     f"not one at {GAIN_POINT}")
+        if len(gain_read) != 2 or not np.allclose(gain_read[:, 0], [GAIN_POINT, GAIN_HIGH], atol=1e-6):
+            raise search.SearchError(f"flag {flag} in {mode} mode: {len(gain_read)} reads at the gain points, "
+                                     f"not one at {GAIN_POINT} and then one at {GAIN_HIGH}")
         points = np.vstack([gain_read, steps[:, [0, 2]]])
         results[mode] = (float((low + high)[0] / 2), slope(points[:, 0], points[:, 1]))
     return results
@@ -175,7 +186,7 @@ def main():
         test = results["test"][0]
 
         # gain: the node pair's slope against TVT (one test unit) over its slope against the dot product
-        # (band units), both read just before the deciding clock edge of the gain read and of every step
+        # (band units), both read just before the deciding clock edge of the gain reads and of every step
         gain = results["test"][1] / results["normal"][1]
     except search.SearchError as error:
         print(f"trip: {error}", file=sys.stderr)

@@ -207,7 +207,7 @@ VDD energy a conversion by block, from the macro bench, which puts every block g
 Corners
 -------
 
-The signed-off corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, wcs passives), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, -40 C, bcs passives). The crossings of the specification's ranges were run once on each block's shortest bench (`make crossings`). CLK to flag is met at every crossing, and the worst is 0.874 ns at ss with bcs passives at 125 C. The kick-back bench reads 0.0031 to 0.0056 units per unit at three crossings against the 0.0025 held at typical, and the test trip at slow_cold does not find its normal-mode threshold inside its bracket. The full table is in doc/design_notes.rst (Crossings).
+The signed-off corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, wcs passives), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, -40 C, bcs passives). The crossings of the specification's ranges were run once on each block's shortest bench (`make crossings`). CLK to flag is met at every crossing, and the worst is 0.874 ns at ss with bcs passives at 125 C. The kick-back bench reads 0.0031 to 0.0056 units per unit at three crossings against the 0.0025 held at typical, and at slow_cold the trip bench finds flag 1's normal-mode threshold beyond the searched band's input range (below -0.2 units), while its test-mode trip point reads -0.050 units. The full table is in doc/design_notes.rst (Crossings).
 
 Reference impedance
 -------------------

@@ -338,6 +338,7 @@ def trip_records(thresholds, slopes, plan_weight=3.0):
         lines.append(f'"{mode}_gain {trip.GAIN_POINT:.6g} {rate * (trip.GAIN_POINT - threshold):.6g}"')
         for trial, decided in ideal_search(plan, threshold)[0]:
             lines.append(f'"{mode}_step {trial:.6g} {int(decided)} {rate * (trial - threshold):.6g} 0 0 0 {int(decided)}"')
+        lines.append(f'"{mode}_gain {trip.GAIN_HIGH:.6g} {rate * (trip.GAIN_HIGH - threshold):.6g}"')
     return "\n".join(lines) + "\n"
 
 
@@ -356,8 +357,11 @@ def test_trip_beyond_band_range():
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda text: text.replace('"test_gain', '"test_again'), "reads at the gain point"),
-    (lambda text: text.replace('"normal_gain -0.175', '"normal_gain -0.17'), "reads at the gain point"),
+    (lambda text: text.replace('"test_gain', '"test_again'), "reads at the gain points"),
+    (lambda text: text.replace('"normal_gain -0.175', '"normal_gain -0.17'), "reads at the gain points"),
+    (lambda text: text.replace('"normal_gain 0.145', '"normal_gain 0.16'), "reads at the gain points"),
+    (lambda text: "\n".join(line for line in text.split("\n") if not line.startswith('"test_gain 0.145')),
+     "1 reads at the gain points"),
     (lambda text: "\n".join(line for line in text.split("\n") if "normal_step" not in line), "no search steps"),
     (lambda text: text.replace(" 0 0 0 1\"", " 0 0 1\"", 1), "not 7"),
     (lambda text: text.replace('"test_step -0.015 1', '"test_step -0.015 x', 1), "garbled"),
