@@ -5,7 +5,10 @@ Kick-back error per unit of weight imbalance, whole macro
 * on TVT in test mode. The nominal devices match, so the threshold error in units is set by the
 * macro's own asymmetry between the nodes, which is dominated by kick-back through the lagging
 * band lines. k is that error divided by the imbalance. Each step restarts a run of three
-* conversions, reads the flag at the third, and halves the interval, 10 steps from +/-0.1 V.
+* conversions, reads the flag at the third, and halves the interval: 7 steps from a 25 mV bracket
+* around the expected threshold, 0.2 mV a step as 10 steps from +/-0.1 V gave. A final interval
+* that still touches an end that no step has tried is a miss, and the search goes on in the
+* neighbouring bracket from its last trial, at most four times, after which no figure is printed.
 * Each figure is printed as soon as its search ends, because a vector made with let lives in
 * the plot of the last run and is gone after the next one.
 
@@ -66,48 +69,106 @@ let supply = @vdd[dc]
 let sample = 3*period + 0.9n
 let tstop = sample + 0.05n
 
+let width = 25m
+
 * normal mode, band 4 of weight -3: the flag is high below the threshold
-let lo = -0.1
-let hi = 0.1
-let step = 0
-while step < 10
-  let mid = (lo + hi)/2
-  alterparam vband = $&mid
-  alterparam vtest = 0
-  alterparam mode = 0
-  reset
-  tran 20p $&tstop
-  meas tran level find v(flag1) at=$&sample
-  if level > supply/2
-    let lo = mid
-  else
-    let hi = mid
+* k_normal read 0.0020 at typical (CI run of 2026-12-23), a threshold of 16 k/3 V
+let lo = 10.7m - width/2
+let hi = 10.7m + width/2
+let lo_ok = 0
+let hi_ok = 0
+let misses = 0
+let searching = 1
+while searching > 0
+  let step = 0
+  while step < 7
+    let mid = (lo + hi)/2
+    alterparam vband = $&mid
+    alterparam vtest = 0
+    alterparam mode = 0
+    reset
+    tran 20p $&tstop
+    meas tran level find v(flag1) at=$&sample
+    if level > supply/2
+      let lo = mid
+      let lo_ok = 1
+    else
+      let hi = mid
+      let hi_ok = 1
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let searching = 0
+  if lo_ok eq 0
+    let lo = hi - width
+    let searching = 1
+  end
+  if hi_ok eq 0
+    let hi = lo + width
+    let searching = 1
+  end
+  if searching > 0
+    let misses = misses + 1
+    if misses > 4
+      let searching = 0
+    end
+  end
 end
-let k_normal = 3*(lo + hi)/16
-echo "k_normal = $&k_normal"
+if misses > 4
+  echo "kickback: k_normal threshold beyond four brackets from its expected figure"
+else
+  let k_normal = 3*(lo + hi)/16
+  echo "k_normal = $&k_normal"
+end
 
 * test mode, TVT on the test unit of P1: the flag is high above the threshold
-let lo = -0.1
-let hi = 0.1
-let step = 0
-while step < 10
-  let mid = (lo + hi)/2
-  alterparam vband = 0
-  alterparam vtest = $&mid
-  alterparam mode = 1
-  reset
-  tran 20p $&tstop
-  meas tran level find v(flag1) at=$&sample
-  if level > supply/2
-    let hi = mid
-  else
-    let lo = mid
+* k_test read 0.0018 at typical (CI run of 2026-12-23), a threshold of -16 k V
+let lo = -29.5m - width/2
+let hi = -29.5m + width/2
+let lo_ok = 0
+let hi_ok = 0
+let misses = 0
+let searching = 1
+while searching > 0
+  let step = 0
+  while step < 7
+    let mid = (lo + hi)/2
+    alterparam vband = 0
+    alterparam vtest = $&mid
+    alterparam mode = 1
+    reset
+    tran 20p $&tstop
+    meas tran level find v(flag1) at=$&sample
+    if level > supply/2
+      let hi = mid
+      let hi_ok = 1
+    else
+      let lo = mid
+      let lo_ok = 1
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let searching = 0
+  if lo_ok eq 0
+    let lo = hi - width
+    let searching = 1
+  end
+  if hi_ok eq 0
+    let hi = lo + width
+    let searching = 1
+  end
+  if searching > 0
+    let misses = misses + 1
+    if misses > 4
+      let searching = 0
+    end
+  end
 end
-let k_test = 0 - (lo + hi)/16
-echo "k_test = $&k_test"
+if misses > 4
+  echo "kickback: k_test threshold beyond four brackets from its expected figure"
+else
+  let k_test = 0 - (lo + hi)/16
+  echo "k_test = $&k_test"
+end
 .endc
 .end

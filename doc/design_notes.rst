@@ -175,6 +175,9 @@ Threshold searches bracketed around the expected figure
 
    The figures agree. The mismatch bench gave the same error_flag0 to 3 in all six samples, since no sample widened and the same midpoints were tried. The offset bench gave the same offset in five samples and one step (0.0031 units) apart in the sixth. The trip bench reads -0.010 units for every flag's normal-mode threshold and test-mode trip point, against -0.005, with a gap of 0.000 as before. Its gains are 0.9997, 1.0006, 1.0000 and 1.0006 against 1.0000, 1.0001, 1.0000 and 0.9999. The gain now comes from a chord from -0.175 to -0.005 units, and the end-trial runs' own steps at or below zero give the same gains within 0.0001, so the difference is the curvature of the paths over the wider span and not the reading. A second read of four conversions at +0.145 units after each mode's search now restores the span of the end-trial search, at 8 more conversions a flag (40 in all). The gains then read 1.0000, 1.0001, 1.0000 and 1.0000, and every threshold and trip point -0.010 units with a gap of 0.000 (trip bench, typical, signoff sim of 2026-12-24, the four flags at once, 1593 core-seconds).
 
+Kick-back searches bracketed
+   The kick-back bench restarts a run of three conversions for every step. It now halves a 25 mV bracket around the threshold that each mode's k at typical gives (k_normal 0.0020 and k_test 0.0018 in the CI run of 2026-12-23) in 7 steps, the same 0.2 mV a step as the 10 steps from +/-0.1 V, and goes on from its last trial in the neighbouring bracket on a miss, at most four times. That is 14 runs in place of 20 at typical. It read k_normal 0.00199834 and k_test 0.00184424 against 0.00201416 and 0.00184326 before, both within one step of 0.000037 (kickback bench, typical, signoff sim of 2026-12-24).
+
 Trip figures set by the side the search comes from
    The first bracketed trip bench started each mode's search from a high flag, because the conversions thrown away at the start ran at trial 0, and it took the gain from the search steps alone. Flags 2 and 3 read -0.020 units against -0.005, and flag 3's gain read 1.0022 (trip bench, typical, signoff sim run of 2026-12-24). Within about 0.01 units of the threshold the decisions alternate from one conversion to the next, so a step's fourth decision repeats the flag that the step started from, and a search that enters that zone from above ends a step lower than one that enters from below. The search steps span only 0.02 to 0.03 units, about 1 mV at the nodes, where a few microvolts left over from the previous trial move the slope by 0.2 %. Each mode now reads the node pair once at -0.175 units, in four conversions that take in the two thrown away at the start or after TEST rises, so the search starts from a low flag and the gain has a lever of 0.16 units.
 
