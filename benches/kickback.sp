@@ -4,7 +4,8 @@ Kick-back error per unit of weight imbalance, whole macro
 * bisected twice with the other bands and TVT at VCM: on band 4 (weight -3) in normal mode, and
 * on TVT in test mode. The nominal devices match, so the threshold error in units is set by the
 * macro's own asymmetry between the nodes, which is dominated by kick-back through the lagging
-* band lines. k is that error divided by the imbalance. Each step restarts a run of three
+* band lines. k is that error divided by the imbalance. A run searches the mode that its mode
+* parameter gives, so the two searches run side by side. Each step restarts a run of three
 * conversions, reads the flag at the third, and halves the interval: 7 steps from a 25 mV bracket
 * around the expected threshold, 0.2 mV a step as 10 steps from +/-0.1 V gave. A final interval
 * that still touches an end that no step has tried is a miss, and the search goes on in the
@@ -61,6 +62,7 @@ Cflag3 flag3 0 20f
 .ic v(xdut.p0)={vrst} v(xdut.n0)={vrst} v(xdut.p1)={vrst} v(xdut.n1)={vrst} v(xdut.p2)={vrst} v(xdut.n2)={vrst} v(xdut.p3)={vrst} v(xdut.n3)={vrst}
 
 Vperiod period_node 0 {tclk}
+Vmode mode_node 0 {mode}
 
 .control
 save v(flag1)
@@ -70,6 +72,9 @@ let sample = 3*period + 0.9n
 let tstop = sample + 0.05n
 
 let width = 25m
+let mode_now = @vmode[dc]
+
+if mode_now eq 0
 
 * normal mode, band 4 of weight -3: the flag is high below the threshold
 * k_normal read 0.0020 at typical (CI run of 2026-12-23), a threshold of 16 k/3 V
@@ -121,6 +126,8 @@ else
   echo "k_normal = $&k_normal"
 end
 
+else
+
 * test mode, TVT on the test unit of P1: the flag is high above the threshold
 * k_test read 0.0018 at typical (CI run of 2026-12-23), a threshold of -16 k V
 let lo = -29.5m - width/2
@@ -169,6 +176,8 @@ if misses > 4
 else
   let k_test = 0 - (lo + hi)/16
   echo "k_test = $&k_test"
+end
+
 end
 .endc
 .end

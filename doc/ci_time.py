@@ -38,19 +38,28 @@ def run_seconds(folder):
 
 
 def table(out):
-    """Runs and core-seconds by bench (spec/NAME) and by fault (faults/NAME)."""
+    """Runs and core-seconds by bench (spec/NAME) and by fault (faults/NAME).
+
+    A fault's own folder holds its build command, whose log runs on past the runs nested under it,
+    so it counts only up to the first nested run's start.
+    """
     out = Path(out)
     if not out.is_dir():
         raise TimeError(f"no signoff output folder {out}")
+    folders = sorted({command.parent for command in out.rglob("*.log.cmd")
+                      if command.name in ("command.log.cmd", "run.log.cmd")})
     runs, seconds = defaultdict(int), defaultdict(float)
-    for command in sorted(out.rglob("*.log.cmd")):
-        folder = command.parent
-        if command.name not in ("command.log.cmd", "run.log.cmd"):
-            continue
+    for folder in folders:
         parts = folder.relative_to(out).parts
         if len(parts) < 2 or parts[0] not in ("spec", "faults"):
             continue
         key = f"{parts[0]}/{parts[1]}"
+        nested = [inner for inner in folders if inner != folder and folder in inner.parents]
+        if nested:
+            command = next(folder / name for name in ("command.log.cmd", "run.log.cmd") if (folder / name).is_file())
+            first = min(min(path.stat().st_mtime for path in inner.glob("*.log.cmd")) for inner in nested)
+            seconds[key] += max(0.0, first - command.stat().st_mtime)
+            continue
         runs[key] += 1
         seconds[key] += run_seconds(folder)
     if not runs:

@@ -40,6 +40,13 @@ def test_decks_and_commands(tmp_path):
                     ("spec/macro", 2, 30.0), ("spec/model", 1, 50.0)]
 
 
+def test_fault_build_counts_up_to_its_runs(tmp_path):
+    command_run(tmp_path / "faults" / "swap_pn", 0, 200)
+    deck_run(tmp_path / "faults" / "swap_pn" / "run" / "spec" / "timeout" / "fast", 12, 80)
+    deck_run(tmp_path / "faults" / "swap_pn" / "run" / "spec" / "timeout" / "slow", 15, 90)
+    assert ci_time.table(tmp_path) == [("faults/swap_pn", 2, 12.0 + 68.0 + 75.0)]
+
+
 def test_wall_time_where_decks_are_shorter(tmp_path):
     command_run(tmp_path / "spec" / "mismatch" / "s1", 0, 40, [("mismatch", 2, 38)])
     assert ci_time.table(tmp_path) == [("spec/mismatch", 1, 40.0)]
