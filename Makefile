@@ -23,20 +23,9 @@ signoff: netlist layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# The configurations run side by side, each into its own log, and their logs are printed once all
-# have ended. Only the macro's waits for the model's parameters, whose block simulations run once
-# here for both the model and the controller benches.
-MODEL_CONFIG := signoff/nensign.toml
-OTHER_CONFIGS := $(filter-out $(MODEL_CONFIG),$(CONFIGS))
-
-test: pytest layout
-	@mkdir -p build/logs; status=0; pids=""; \
-	for config in $(OTHER_CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	{ $(MAKE) --no-print-directory model-params && signoff run $(MODEL_CONFIG); } > build/logs/$$(basename $(MODEL_CONFIG) .toml).log 2>&1 || status=$$?; \
-	for pid in $$pids; do wait $$pid || status=$$?; done; \
-	for config in $(OTHER_CONFIGS) $(MODEL_CONFIG); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+# the model and controller benches run on the parameters of this step, so its block simulations run once
+test: pytest layout model-params
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=$$?; done; \
 	echo "== core-seconds"; $(PYTHON) doc/ci_time.py build/model/sim-$(CORNER) $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

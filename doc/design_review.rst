@@ -39,7 +39,7 @@ Findings on the first plan
      - A comparator input device 10 % narrow gives about 0.37 units of offset and still passes function_typical and model_agreement.
      - lets a wrong design pass
      - The width fault is aimed at the threshold rows. The matrix-writer fault, which the model does not see, is aimed at model_agreement.
-     - P and N swapped at one comparator is planted against decision_time, and one weight unit on the neighbouring band against model_agreement (tests/faults/matrix_writer_band.patch). The width fault is listed in signoff/pending.
+     - P and N swapped at one comparator is planted against timeout_others (decision_time until 2026-12-24, moved to the shorter bench of the same core), and one weight unit on the neighbouring band against model_agreement (tests/faults/matrix_writer_band.patch). The width fault is listed in signoff/pending.
    * - R6
      - The threshold budget left out the current factor and length spread and the comparator's gate capacitance, and 30 samples scatter sigma by about 13 %.
      - costs the margin of a binding row
