@@ -162,9 +162,9 @@ Every row of the specification, with its figure, the view that gave it and its r
      - met
    * - all flags correct at 250 MS/s (stretch)
      - 256
-     - 256, 199, 196, 256
-     - typical, slow, slow_cold, fast
-     - drawn core, sim
+     - 199, 195 (256 at typical and fast, sim of 2026-12-23)
+     - slow, slow_cold
+     - drawn core, CI of 2026-12-24
      - missed at slow and slow_cold
    * - threshold error, 3 sigma (stretch)
      - at most 0.15 units

@@ -120,4 +120,4 @@ CI runs `.ci/run`, which installs what it uses and runs `make test`.
 | tb/ | the controller's testbench, reset test and scan-file bench, around the model |
 | flow/ | the controller's OpenROAD flow: configuration, constraints and reports |
 | tester/ | the Python tester: scan-file reader, TVT steps and error-function fit |
-| doc/ | datasheet, design review, design notes, rate and reference sweeps, and the plots |
+| doc/ | datasheet, design review, design notes, rate and reference sweeps, the plots, and the CI time table's script |
