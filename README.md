@@ -17,33 +17,33 @@ Each comparator output drives one minimum inverter, and the inverters set a NAND
 
 ## Results
 
-The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-23 with the model, controller and flow (`.ci/run` in a fresh clone with an empty HOME: exit 0, 139 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and the three planted faults of that configuration caught, 6838 s of wall time with a two-core sweep running beside it). Every figure of the locked rows that it shares with the earlier runs of the day came out the same. Figures marked "sim" come from the `signoff sim` runs of the same design the same day (one bench at one corner a run), and the CI run gave the same values where it ran the same bench and corner. Figures marked "before" are from the CI run of the same day before the early clear. "Schematic core" marks a figure with the core's schematic, run the same day.
+The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-24 (`.ci/run` in a fresh clone with an empty HOME on 8 cores: exit 0, 190 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and the three planted faults of that configuration caught, 2455 s of wall time). Every figure that it shares with the CI run of 2026-12-23 came out the same, except test_trip for flag 0 (0.00 units against 0.01, one step of its search), function_250 at slow_cold (195 flags against 196, after the macro bench moved to one supply a block) and the stress rows, whose bench now runs full-scale reversals. Figures marked "sim" come from `signoff sim` runs of the same design (one bench at one corner a run), and the CI run gave the same values where it ran the same bench and corner. Figures marked "before" are from the CI run of 2026-12-23 before the early clear. "Schematic core" marks a figure with the core's schematic, run the same day.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| function_typical, flags correct at 200 MS/s | at least 256 | 256 (sim) | typical | met |
-| function_corners, flags correct at 200 MS/s | at least 256 | 256 at every corner (sim) | typical, slow, slow_cold, fast | met (231 at slow before) |
-| decision_time, CMP to latched flag with 2 mV | at most 0.9 ns | 0.675 ns (dcm = -0.2, sim) | slow | met |
-| clk_to_flag, CLK pin to latched flag with 2 mV (project row) | at most 0.9 ns | 0.875 ns (dcm = -0.2, sim) | slow | met (1.018 ns before) |
-| flag_hold, CLK pin to the first move of a flag (project row) | at least 0.2 ns | 0.268 ns (sim) | fast | met |
-| hold_margin, flag latched to the fall of CMP (project row) | at least 0 | 0.283 ns (sim) | fast | met |
-| timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 (sim) | slow_cold | met |
-| timeout_acted, conversions ended by the time-out (project row) | at least 4 | 4, 15 ps ahead of the comparator (sim) | slow_cold | met |
+| function_typical, flags correct at 200 MS/s | at least 256 | 256 (CI) | typical | met |
+| function_corners, flags correct at 200 MS/s | at least 256 | 256 at every corner (CI) | typical, slow, slow_cold, fast | met (231 at slow before) |
+| decision_time, CMP to latched flag with 2 mV | at most 0.9 ns | 0.675 ns (dcm = -0.2, CI) | slow | met |
+| clk_to_flag, CLK pin to latched flag with 2 mV (project row) | at most 0.9 ns | 0.875 ns (dcm = -0.2, CI) | slow | met (1.018 ns before) |
+| flag_hold, CLK pin to the first move of a flag (project row) | at least 0.2 ns | 0.268 ns (CI) | fast | met |
+| hold_margin, flag latched to the fall of CMP (project row) | at least 0 | 0.283 ns (CI) | fast | met |
+| timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 at every corner (CI) | typical, slow, slow_cold, fast | met |
+| timeout_acted, conversions ended by the time-out (project row) | at least 4 | 4 (CI) | slow_cold | met |
 | threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.34, 1.46, 1.57, 1.41 (CI) | typical | missed, pending (1.40, 1.18, 1.25, 1.08 before; 0.77, 0.71, 0.73, 0.69 with the schematic core) |
 | comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.260 units (CI) | typical | missed, pending (the bench measures the comparator's schematic) |
-| test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.01 (flag 0), 0.00 (flags 1 to 3) (CI) | typical | met |
+| test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.00 for every flag (CI; 0.01 for flag 0 on 2026-12-23) | typical | met |
 | test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 1.0000 to 1.0001 (CI) | typical | met |
 | power, VDD at 200 MS/s | at most 0.8 mW | 0.998 mW (CI) | typical | missed, pending (0.948 mW before; 0.847 mW with the schematic core) |
 | input_charge, from the eight VIN pins | reported | 0.500 pC a conversion (CI) | typical | reported |
-| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 256, 199, 196, 256 (sim) | typical, slow, slow_cold, fast | missed at slow and slow_cold |
+| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 199, 195 (CI) | slow, slow_cold | missed (256 at typical and fast in the sim runs of 2026-12-23) |
 | threshold stretch rows | +/- 0.15 units | as above | typical | missed |
 | switch_ron, band switch R_on from 0.2 to 1.0 V | at most 500 ohm | 318 ohm (CI) | slow_cold | met |
-| switch_residual, band residual after a full-scale vector | reported | 0.073 units | slow_cold | reported |
+| switch_residual, band residual after a full-scale vector | reported | 0.073 units (CI) | slow_cold | reported |
 | t_line_mv, test line off VCM during evaluation, 0.4 V on every band | printed by the switch bench | 54.8 mV (spike at the start of evaluation) | slow_cold | printed, no row |
-| kickback_normal, kickback_test, k per unit of weight imbalance | +/- 0.0025 | 0.0020, 0.0018 (sim) | typical | met |
+| kickback_normal, kickback_test, k per unit of weight imbalance | +/- 0.0025 | 0.0020, 0.0018 (CI) | typical | met |
 | float_droop, differential droop over 2.5 ns | +/- 0.3 mV | 0.0005 mV (CI) | slow | met |
-| stress_vgs, stress_vgd, gate stress on boosted nets, full-scale reversals (project rows) | at most 1.65 V | 1.574 V, 1.572 V (test line switch, signoff sim, 2026-12-24) | fast | met (1.499 V, 1.490 V on the first reference vectors) |
-| stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.251 V, 1.250 V (signoff sim, 2026-12-24) | ff, 1.08 V, 125 C | met (1.171 V, 1.178 V on the first reference vectors) |
+| stress_vgs, stress_vgd, gate stress on boosted nets, full-scale reversals (project rows) | at most 1.65 V | 1.574 V, 1.572 V (test line switch, CI) | fast | met (1.499 V, 1.490 V on the first reference vectors) |
+| stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.251 V, 1.250 V (CI) | ff, 1.08 V, 125 C | met (1.171 V, 1.178 V on the first reference vectors) |
 | core DRC and LVS (signoff/core.toml) | zero errors, match | 0, match | | met |
 | core area (signoff/core.toml) | | 96.0 x 54.2 um, 5201 um2 | | |
 | model_agreement, model against transistors, each flag's threshold | at most 0.03 units | 0.010 units (model bench, CI) | typical | met |
@@ -52,7 +52,7 @@ The core is drawn (make layout) and every bench of signoff/nensign.toml simulate
 | flow_slack, worst setup and hold slack of the routed controller with a 5 % derate | at least 0 | 0.180 ns, hold at slow (CI) | slow and fast | met |
 | flow_routed, route violations | 0 | 0 (CI) | | met |
 
-VDD energy a conversion, by block, printed by the macro bench with every block group of the top cell on a supply of its own (typical, drawn core, signoff sim of 2026-12-24, the same to the last digit shown as the separate energy run of 2026-12-23):
+VDD energy a conversion, by block, printed by the macro bench with every block group of the top cell on a supply of its own (typical, drawn core, CI run of 2026-12-24, the same to the last digit shown as the separate energy run of 2026-12-23):
 
 | Block | pJ |
 |---|---|
@@ -64,7 +64,7 @@ VDD energy a conversion, by block, printed by the macro bench with every block g
 | phase_gen | 0.90 |
 | total | 4.99 (0.998 mW) |
 
-The planted faults are caught: P and N swapped at the comparator of flag 2 in both the schematic and the drawn core (decision_time, 2.5 ns), and a missing via at one input device's gate (LVS of signoff/core.toml). Two more faults were caught by the model and controller benches in copies of the tree while they were built: one weight unit of flag 0 written on band 4 in place of band 3 moves the transistor threshold and not the model's (threshold_gap_units 0.070), and a conversion counter that ends at 255 gives 24 failures on the controller bench. The width fault of one comparator input device is not built, because the threshold rows it is aimed at are open. The datasheet is doc/datasheet.rst, and the recorded clock-rate sweep is doc/rate_sweep.rst. The corner crossings are in doc/design_notes.rst, the open rows with their best figures and reasons in signoff/pending, and the design failures met in doc/design_notes.rst.
+The planted faults are caught: P and N swapped at the comparator of flag 2 in both the schematic and the drawn core (timeout_others, 8 of 12 flags at fast, and decision_time reads 2.5 ns), and a missing via at one input device's gate (LVS of signoff/core.toml). Two more faults were caught by the model and controller benches in copies of the tree while they were built: one weight unit of flag 0 written on band 4 in place of band 3 moves the transistor threshold and not the model's (threshold_gap_units 0.070), and a conversion counter that ends at 255 gives 24 failures on the controller bench. The width fault of one comparator input device is not built, because the threshold rows it is aimed at are open. The datasheet is doc/datasheet.rst, and the recorded clock-rate sweep is doc/rate_sweep.rst. The corner crossings are in doc/design_notes.rst, the open rows with their best figures and reasons in signoff/pending, and the design failures met in doc/design_notes.rst.
 
 ![core layout](doc/core_layout.png) ![comparator slice](doc/core_slice.png)
 
@@ -100,9 +100,36 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 wit
 | `make tester` | the controller around the model in test mode with TVT stepped both ways, then the error-function fit of each flag's counts |
 | `make rate-sweep` | the macro from 150 to 300 MS/s at typical and the slowest crossing, outside CI, recorded in doc/rate_sweep.rst |
 | `make reference-sweep` | the macro with VCM or VRST behind a larger source resistance, outside CI, recorded in doc/reference_sweep.rst |
-| `make test` | builds from source, runs pytest, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | builds from source, runs pytest and make model-params, runs `signoff run` on each configuration in signoff/, prints each bench's core-seconds (doc/ci_time.py) and signoff/pending |
 
 CI runs `.ci/run`, which installs what it uses and runs `make test`.
+
+## CI time
+
+The CI run of 2026-12-24 took 2,455 s of wall time on a clean clone on a machine with 8 cores (`ci: wall time` in its log), against the aim of 1,800 s. The table is what `make test` printed at its end: the runs of each bench and fault and their core-seconds, each run's length from its command file to the end of its log (doc/ci_time.py). Every run is one ngspice process on one thread, except the model bench's decks, which run four at a time and are counted deck by deck, and the flow, which runs OpenROAD on two threads and is counted by its length. A run's length also counts its waits for a core, so for a run on one thread it is at least its processor time. sim-typical is make model-params. A run of make test earlier the same day, on the same benches but for the P/N swap fault's target and the kick-back bench's two modes, took 2,402 s and about 14,300 core-seconds (13,700 s of processor time in all by the shell's count) with the decision bench at 1,035 and 1,107, the macro at 3,350 and the mismatch bench at 2,760, so the same runs took about a quarter longer in the CI run on the same machine. Both miss the aims of 1,800 s and about 12,000 core-seconds, which stay on signoff/pending (ci_time).
+
+| Configuration | Bench or fault | Runs | Core-seconds |
+|---|---|---|---|
+| sim-typical | spec/model | 1 | 297 |
+| core | faults/missing_via | 1 | 2 |
+| core | spec/decision | 12 | 1563 |
+| nensign | faults/controller_counter | 1 | 2 |
+| nensign | faults/matrix_writer_band | 1 | 292 |
+| nensign | faults/swap_pn | 4 | 282 |
+| nensign | spec/controller | 1 | 3 |
+| nensign | spec/decision | 12 | 1299 |
+| nensign | spec/droop | 1 | 13 |
+| nensign | spec/flow | 1 | 159 |
+| nensign | spec/kickback | 2 | 764 |
+| nensign | spec/macro | 6 | 4108 |
+| nensign | spec/mismatch | 30 | 3495 |
+| nensign | spec/model | 1 | 439 |
+| nensign | spec/offset | 30 | 999 |
+| nensign | spec/stress | 2 | 361 |
+| nensign | spec/switch | 1 | 449 |
+| nensign | spec/timeout | 4 | 231 |
+| nensign | spec/trip | 4 | 2147 |
+| all | | 115 | 16907 |
 
 ## Files
 
