@@ -39,25 +39,32 @@ Cflag3 flag3 0 20f
 
 * band lines
 * Conversion k is decided at CLK rise k. Its band levels are applied from T/2 + 1 ns after the
-* previous rise until 1.2 ns after its own, and the lines sit on VCM in between. RSTH is
-* down about 0.7 ns after RST at slow, and a band step while the switches still conduct is partly
-* lost, which would spoil the 2 mV. The sign alternates every conversion, so every flag must
-* toggle at every decision, and flags 1 and 3 run opposite to flags 0 and 2.
-Vbp0 bp0_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {6*tper+1.3n} {vcm})
+* previous rise until 1.2 ns after its own, with 100 ps edges, and the lines sit on VCM in between.
+* RSTH is down about 0.7 ns after RST at slow, and a band step while the switches still conduct is
+* partly lost, which would spoil the 2 mV. The sign alternates every conversion, so every flag
+* must toggle at every decision, and flags 1 and 3 run opposite to flags 0 and 2. wodd and weven
+* are the windows of the odd and even conversions. The drive's gain, offset and skew are DC
+* sources that the calibration alters between conversions, while every window is closed.
+Vwodd wodd 0 PULSE(0 1 {tper/2+1n} 100p 100p {tper/2+0.1n} {2*tper})
+Vweven weven 0 PULSE(0 1 {tper+tper/2+1n} 100p 100p {tper/2+0.1n} {2*tper})
+Vgain gain_node 0 {gain}
+Voffset offset_node 0 {offset}
+Vskew skew_node 0 {skew}
+Bbp0 bp0_source 0 V = {vcm} + (v(wodd) + v(weven))*(v(gain_node)*({dcm} + v(skew_node)/2) + v(offset_node)) + (v(wodd) - v(weven))*v(gain_node)*1m
 Rbp0 bp0_source bp0 500
-Vbn0 bn0_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {6*tper+1.3n} {vcm})
+Bbn0 bn0_source 0 V = {vcm} + (v(wodd) + v(weven))*(v(gain_node)*({dcm} - v(skew_node)/2) + v(offset_node)) - (v(wodd) - v(weven))*v(gain_node)*1m
 Rbn0 bn0_source bn0 500
-Vbp1 bp1_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {6*tper+1.3n} {vcm})
+Bbp1 bp1_source 0 V = {vcm} + (v(wodd) + v(weven))*(v(gain_node)*({dcm} + v(skew_node)/2) + v(offset_node)) - (v(wodd) - v(weven))*v(gain_node)*1m
 Rbp1 bp1_source bp1 500
-Vbn1 bn1_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {6*tper+1.3n} {vcm})
+Bbn1 bn1_source 0 V = {vcm} + (v(wodd) + v(weven))*(v(gain_node)*({dcm} - v(skew_node)/2) + v(offset_node)) + (v(wodd) - v(weven))*v(gain_node)*1m
 Rbn1 bn1_source bn1 500
-Vbp2 bp2_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {6*tper+1.3n} {vcm})
+Bbp2 bp2_source 0 V = {vcm} + (v(wodd) + v(weven))*(v(gain_node)*({dcm} + v(skew_node)/2) + v(offset_node)) + (v(wodd) - v(weven))*v(gain_node)*1m
 Rbp2 bp2_source bp2 500
-Vbn2 bn2_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {6*tper+1.3n} {vcm})
+Bbn2 bn2_source 0 V = {vcm} + (v(wodd) + v(weven))*(v(gain_node)*({dcm} - v(skew_node)/2) + v(offset_node)) - (v(wodd) - v(weven))*v(gain_node)*1m
 Rbn2 bn2_source bn2 500
-Vbp3 bp3_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+-1*1m+skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+1*1m+skew/2)+offset} {6*tper+1.3n} {vcm})
+Bbp3 bp3_source 0 V = {vcm} + (v(wodd) + v(weven))*(v(gain_node)*({dcm} + v(skew_node)/2) + v(offset_node)) - (v(wodd) - v(weven))*v(gain_node)*1m
 Rbp3 bp3_source bp3 500
-Vbn3 bn3_source 0 PWL(0 {vcm} {0*tper+tper/2+1n} {vcm} {0*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {1*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {1*tper+1.3n} {vcm} {1*tper+tper/2+1n} {vcm} {1*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {2*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {2*tper+1.3n} {vcm} {2*tper+tper/2+1n} {vcm} {2*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {3*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {3*tper+1.3n} {vcm} {3*tper+tper/2+1n} {vcm} {3*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {4*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {4*tper+1.3n} {vcm} {4*tper+tper/2+1n} {vcm} {4*tper+tper/2+1.1n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {5*tper+1.2n} {vcm+gain*(dcm+1*1m-skew/2)+offset} {5*tper+1.3n} {vcm} {5*tper+tper/2+1n} {vcm} {5*tper+tper/2+1.1n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {6*tper+1.2n} {vcm+gain*(dcm+-1*1m-skew/2)+offset} {6*tper+1.3n} {vcm})
+Bbn3 bn3_source 0 V = {vcm} + (v(wodd) + v(weven))*(v(gain_node)*({dcm} - v(skew_node)/2) + v(offset_node)) + (v(wodd) - v(weven))*v(gain_node)*1m
 Rbn3 bn3_source bn3 500
 
 * node loads
@@ -291,13 +298,13 @@ XWBn3 bn3 0 cparasitic c=25f
 * takes over 0.3 ns before CMP rises. Integrated over a conversion it gives the time from the
 * start of the window to the flag's crossing, and a flag that never gets there reads a whole
 * window.
-Vexpect0 expect0 0 PWL(0 -1 {1*tper-0.3n} -1 {1*tper-0.29n} 1 {2*tper-0.3n} 1 {2*tper-0.29n} -1 {3*tper-0.3n} -1 {3*tper-0.29n} 1 {4*tper-0.3n} 1 {4*tper-0.29n} -1 {5*tper-0.3n} -1 {5*tper-0.29n} 1 {6*tper-0.3n} 1 {6*tper-0.29n} -1)
+Vexpect0 expect0 0 PULSE(-1 1 {tper-0.3n} 10p 10p {tper-10p} {2*tper})
 Bwrong0 wrong0 0 V = 0.5 + 0.5*tanh(60*v(expect0)*({vdd}/2 - v(flag0)))
-Vexpect1 expect1 0 PWL(0 1 {1*tper-0.3n} 1 {1*tper-0.29n} -1 {2*tper-0.3n} -1 {2*tper-0.29n} 1 {3*tper-0.3n} 1 {3*tper-0.29n} -1 {4*tper-0.3n} -1 {4*tper-0.29n} 1 {5*tper-0.3n} 1 {5*tper-0.29n} -1 {6*tper-0.3n} -1 {6*tper-0.29n} 1)
+Vexpect1 expect1 0 PULSE(1 -1 {tper-0.3n} 10p 10p {tper-10p} {2*tper})
 Bwrong1 wrong1 0 V = 0.5 + 0.5*tanh(60*v(expect1)*({vdd}/2 - v(flag1)))
-Vexpect2 expect2 0 PWL(0 -1 {1*tper-0.3n} -1 {1*tper-0.29n} 1 {2*tper-0.3n} 1 {2*tper-0.29n} -1 {3*tper-0.3n} -1 {3*tper-0.29n} 1 {4*tper-0.3n} 1 {4*tper-0.29n} -1 {5*tper-0.3n} -1 {5*tper-0.29n} 1 {6*tper-0.3n} 1 {6*tper-0.29n} -1)
+Vexpect2 expect2 0 PULSE(-1 1 {tper-0.3n} 10p 10p {tper-10p} {2*tper})
 Bwrong2 wrong2 0 V = 0.5 + 0.5*tanh(60*v(expect2)*({vdd}/2 - v(flag2)))
-Vexpect3 expect3 0 PWL(0 1 {1*tper-0.3n} 1 {1*tper-0.29n} -1 {2*tper-0.3n} -1 {2*tper-0.29n} 1 {3*tper-0.3n} 1 {3*tper-0.29n} -1 {4*tper-0.3n} -1 {4*tper-0.29n} 1 {5*tper-0.3n} 1 {5*tper-0.29n} -1 {6*tper-0.3n} -1 {6*tper-0.29n} 1)
+Vexpect3 expect3 0 PULSE(1 -1 {tper-0.3n} 10p 10p {tper-10p} {2*tper})
 Bwrong3 wrong3 0 V = 0.5 + 0.5*tanh(60*v(expect3)*({vdd}/2 - v(flag3)))
 
 * done indicator, 1 until done is asserted; integrated up to the fall of CMP it gives the time
@@ -314,30 +321,46 @@ let supply = @vdd[dc]
 let vrst_level = @vvrst[dc]
 let common = @vdcm_probe[dc]
 
-* calibration
-* Short runs find the attenuation and the difference that the reset leaves on flag 0, from two
-* conversions of opposite sign, and the band drive is scaled, skewed and shifted so that the
-* nodes sit at VRST + dcm with exactly 2 mV between them. The difference left by the reset
-* depends on the decisions before it, so the correction is made twice, the second time with
-* the flags already toggling as in the measured run. One conversion alone took that difference
-* for gain, and at slow_cold it flipped the sign of the drive.
-let gain_now = 25/(16*0.75)
-let offset_now = 0
-let skew_now = 0
+* calibration, inside the measured transient
+* The transient stops 1.5 ns after the clock edge of each calibration conversion, while every window
+* is closed, and reads the node pair of flag 0 0.1 ns before the edges of two conversions of
+* opposite sign. They give the attenuation, the difference that the reset leaves on flag 0 and the
+* level, and the drive is scaled, skewed and shifted so that the nodes sit at VRST + dcm with
+* exactly 2 mV between them from the next conversion on. The difference left by the reset depends
+* on the decisions before it, so the correction is made twice, the second time with the flags
+* already toggling as in the measured conversions. One conversion alone took that difference for
+* gain, and at slow_cold it flipped the sign of the drive.
+let first_read = 1
+let second_read = 3
+let first_measured = 5
+let gain_now = @vgain[dc]
+let offset_now = @voffset[dc]
+let skew_now = @vskew[dc]
 let target = vrst_level + common
+let tstop = (first_measured + 4)*period - 0.3n
+* each of the 21 saved vectors above holds one debug number, so the first stop is number 22
+let stopid = 22
+let stopat = (first_read + 1)*period + 1.5n
+stop when time > $&stopat
+tran 10p $&tstop
 let pass = 0
 while pass < 2
-  let tstop = 4*period + 1n
-  tran 10p $&tstop
-  meas tran cal_edge when v(cmp)=$&supply/2 rise=3
+  let read = first_read
+  if pass > 0
+    let read = second_read
+  end
+  let read_next = read + 1
+  meas tran cal_edge when v(cmp)=$&supply/2 rise=$&read
   let probe = cal_edge - 0.1n
   meas tran cal_p find v(p0) at=$&probe
   meas tran cal_n find v(n0) at=$&probe
-  meas tran cal_edge2 when v(cmp)=$&supply/2 rise=4
+  meas tran cal_edge2 when v(cmp)=$&supply/2 rise=$&read_next
   let probe2 = cal_edge2 - 0.1n
   meas tran cal_p2 find v(p0) at=$&probe2
   meas tran cal_n2 find v(n0) at=$&probe2
-  let swing = ((cal_p - cal_n) - (cal_p2 - cal_n2))/2
+* an odd conversion drives the P node of flag 0 up
+  let odd = read - 2*floor(read/2)
+  let swing = (2*odd - 1)*((cal_p - cal_n) - (cal_p2 - cal_n2))/2
   let left = ((cal_p - cal_n) + (cal_p2 - cal_n2))/2
   let level = (cal_p + cal_n + cal_p2 + cal_n2)/4
   let ratio = swing/(2m*gain_now)
@@ -345,11 +368,17 @@ while pass < 2
   let skew_now = swing/2m*skew_now - left
   let gain_now = gain_now*2m/swing
   let offset_now = band_common - gain_now*common
-  alterparam gain = $&gain_now
-  alterparam offset = $&offset_now
-  alterparam skew = $&skew_now
-  reset
+  alter @vgain[dc] = $&gain_now
+  alter @voffset[dc] = $&offset_now
+  alter @vskew[dc] = $&skew_now
   let pass = pass + 1
+  delete $&stopid
+  if pass < 2
+    let stopid = stopid + 1
+    let stopat = (second_read + 1)*period + 1.5n
+    stop when time > $&stopat
+  end
+  resume
 end
 
 * measured run
@@ -357,8 +386,6 @@ end
 * the last flag of a conversion crossing VDD/2 to the fall of CMP, and timeout_margin_ns is how
 * far the time-out expires behind done. flag_hold_ns is the earliest that any flag moves after the
 * CLK pin, since the latch is cleared early in each conversion.
-let tstop = 7*period - 0.3n
-tran 10p $&tstop
 let worst = 0
 let worst_pin = 0
 let smallest = 1
@@ -366,8 +393,8 @@ let largest = -1
 let hold_margin = period
 let timeout_margin = period
 let flag_hold = period
-let k = 3
-while k <= 6
+let k = first_measured
+while k <= first_measured + 3
   meas tran edge when v(cmp)=$&supply/2 rise=$&k
   meas tran pin_edge when v(clk)=$&supply/2 rise=$&k
   meas tran hold_end when v(cmp)=$&supply/2 fall=1 td=$&edge
@@ -437,8 +464,9 @@ if largest > 2.1m
 end
 
 let charge = -integ(i(vddcore))
-meas tran first when v(cmp)=$&supply/2 rise=3
-meas tran last when v(cmp)=$&supply/2 rise=6
+let last_measured = first_measured + 3
+meas tran first when v(cmp)=$&supply/2 rise=$&first_measured
+meas tran last when v(cmp)=$&supply/2 rise=$&last_measured
 meas tran q_first find charge at=$&first
 meas tran q_last find charge at=$&last
 let energy = supply*(q_last - q_first)/3*1e12
