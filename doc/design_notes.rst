@@ -259,7 +259,7 @@ Trip bench steps of two conversions
    A step of the trip bench's searches and the read after each search took four conversions, three of them for the band or test line to forget the previous trial, and the two modes of a run took 42 conversions. A step now takes two and the gain reads before each search keep four, two of them for the TEST pin to settle in test mode. At typical, for all four flags, every step decided as before, every node-pair read moved by less than 1 uV (0.00003 units), and the printed figures are equal in every digit: threshold_normal_units and trip_test_units -0.01, gap_units 0 and gain 1.0000, 1.0001, 1.0000 and 1.0000 (signoff sim of both benches, four flags side by side, 2026-12-24). The four runs took 899 s of processor time against 1,495 s. Near the threshold the decisions alternate from one conversion to the next, so the step's last decision still repeats the flag that the step started from, with two conversions as with four.
 
 Shorter runs that moved a figure
-   Two more cuts were tried and not taken (signoff sim, typical, 2026-12-24). The kick-back bench reading its flag at the second conversion of each restarted run in place of the third gave k_normal 0.00046 and k_test 0.00023 against 0.00200 and 0.00184, so the figure depends on how many conversions precede the read, and the bench keeps three (its cause is not found yet). The mismatch bench discarding one conversion in place of two moved 2 of its 120 figures, sample 19's error_flag2 by one step (-0.4078 to -0.3984 units) and sample 22's error_flag3 by two (0.0047 to -0.0141), where one step is allowed; its first trial, the base vector, is then decided at the second conversion, before the gate boosters have settled. It saved 9 % of the bench's processor time (2,371 s against 2,601 s for 30 samples).
+   Two more cuts were tried and not taken (signoff sim, typical, 2026-12-24). The kick-back bench reading its flag at the second conversion of each restarted run in place of the third gave k_normal 0.00046 and k_test 0.00023 against 0.00200 and 0.00184, and a read at the fourth gave 0.00046 and 0.00026 (the same runs and one more, 2026-12-24). The figure follows the parity of the conversion read and not its settling: near the threshold the decisions alternate (as on the trip bench), so the previous decision moves the threshold, and a search on the third conversion finds one edge of that band where a search on the second or fourth finds the other. The band is about 0.0015 units per unit of imbalance wide in normal mode, 0.012 units or about 0.4 mV at the node pair, a memory of the previous decision that the reset leaves. The row stays on the third conversion, the edge farther from zero, and both edges are within 0.0025; the memory's cause in the comparator or the reset is open. The mismatch bench discarding one conversion in place of two moved 2 of its 120 figures, sample 19's error_flag2 by one step (-0.4078 to -0.3984 units) and sample 22's error_flag3 by two (0.0047 to -0.0141), where one step is allowed; its first trial, the base vector, is then decided at the second conversion, before the gate boosters have settled. It saved 9 % of the bench's processor time (2,371 s against 2,601 s for 30 samples).
 
 CI time
    The CI run of 2026-12-23 took 3,076 s on a clean clone with 8 cores, and at about 10 s a whole-macro conversion the macro runs and the threshold searches alone came to about 295 core-minutes. The cuts that keep every row, corner and sample count are function_250 at the slow corners only (the lock's change), the energy split printed by the macro bench, the stress bench on full-scale reversals, bracketed searches in the mismatch, trip, offset and kick-back benches, and the model's block simulations once a run (make model-params, whose include the model row reads). A measurement run of make test on those cuts (8 cores, 2026-12-24, doc/ci_time.py) took 2,402 s of wall time and about 14,300 core-seconds: macro 3,350, mismatch 2,760, trip 1,748, decision 1,035 and again 1,107 in the core's configuration, the P/N swap fault 971, offset 836, kick-back 669, switch 376, model 346 and 216 for its parameters, stress 272, timeout 240, the matrix-writer fault 235 and flow 139. The rows took 1,609 s and the faults 500 s. Its figures equal those of the CI run of 2026-12-23 but for the stress rows (new vectors), test_trip for flag 0 (0.00 units against 0.01, one step) and function_250 at slow_cold (195 flags against 196). The only change to that macro run is the supply a block, which leaves the circuit as it was and changes the order in which the solver takes it, and the stretch row misses either way. Three causes of wall time were then removed. The P/N swap fault ran the decision bench's 12 runs two at a time, so it is aimed at timeout_others, which runs the same core in 4 runs and counts flag 2 wrong in every conversion (8 of 12 flags at fast, signoff sim of the patched copy, 2026-12-24). The kick-back bench's single 669 s run was the last to end, so its two modes run side by side (the same k_normal 0.00199834 and k_test 0.00184424). A CI run with the two configurations side by side (clean clone, 8 cores, 2026-12-24) took 2,104 s, with the macro's rows 1,823 s and its faults 133 s. The rows ran 214 s longer than alone, because the first minutes ran up to 20 simulations on 8 cores, so the wall time gained nothing over the core's 193 s alone, and each run's length no longer measured its core-seconds. make test therefore runs the configurations one after the other.
