@@ -125,6 +125,9 @@ def attenuations(text, matrix):
 
 # offset and decision time
 
+DRIVE_SOURCES = ("vwodd", "vweven", "vgain", "voffset", "vskew")
+
+
 def decision_circuit(paths):
     """The decision bench's core, phases and node loads, with band sources that the control moves."""
     text = (ROOT / "benches" / "decision.sp").read_text()
@@ -134,9 +137,10 @@ def decision_circuit(paths):
     kept, replaced = [], 0
     for line in head.split("\n")[1:]:
         word = line.split()[0].lower() if line.split() else ""
-        if word == ".include" or word.startswith(("vexpect", "bwrong", "bnotdone")):
+        # the bench's drive: its windows and the gain, offset and skew that its calibration alters
+        if word == ".include" or word.startswith(("vexpect", "bwrong", "bnotdone")) or word in DRIVE_SOURCES:
             continue
-        if re.fullmatch(r"vb[pn][0-9]", word):
+        if re.fullmatch(r"[vb]b[pn][0-9]", word):
             replaced += 1
             continue
         kept.append(line)
