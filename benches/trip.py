@@ -24,19 +24,14 @@ RESOLUTION = 0.01
 WIDENINGS = 6
 # each mode reads the node pair once here before it searches, so that the gain's slope has a lever
 # of 0.16 units (about 5 mV) and not only the few hundredths that a search spans. Close to the
-# threshold the decisions alternate, and a step's second decision repeats the flag that the step
+# threshold the decisions alternate, and a step's fourth decision repeats the flag that the step
 # started from. The read lies below the bracket, so that the first step starts from a low flag,
 # which keeps the figures of the end-trial search (design notes, Benches).
 GAIN_POINT = EXPECTED - 0.16
 # a second read after each search, as far above the expected figure, so that the slope spans the
 # bracket of the end-trial search (+/-0.16) and a path's curvature does not tilt it
 GAIN_HIGH = EXPECTED + 0.16
-# the gain reads take four conversions, two for the TEST pin to settle in test mode. A search step
-# and the read after a search take two, the first letting the band or test line forget the previous
-# trial: with four, every decision and node-pair read at typical was the same to 1 uV (design notes,
-# Benches)
 CONVERSIONS = 4
-STEP_CONVERSIONS = 2
 DISCARD = 2
 LIFT = 1.0
 
@@ -51,7 +46,7 @@ def plans(weight):
 
 def conversion_lines(flag, nodes, count):
     """Control lines of count conversions at one trial, the node pair read before each clock edge."""
-    lines = [f"let decisions = vector({count})",
+    lines = ["let decisions = vector(4)",
              "let conversion = 0",
              f"while conversion lt {count}"]
     lines += ["  " + line for line in search.advance_lines(f"stopat + period - {search.READ_AFTER_RISE + search.SAMPLE_BEFORE_RISE}")]
@@ -64,16 +59,16 @@ def conversion_lines(flag, nodes, count):
 
 
 def search_block(label, flag, nodes, set_trial, plan):
-    """Control lines of one bracketed search, two conversions a step, the last one deciding.
+    """Control lines of one bracketed search, four conversions a step, the last one deciding.
 
-    The first conversion of a step lets the band or test line forget the previous trial.
+    The first three conversions of a step let the band or test line forget the previous trial.
     The node pair is read before the last conversion's clock edge, for the gain.
     """
     lines = search.bracket_start_lines(plan, 1)
     lines += ["while searching gt 0", "  let trial = (low + high)/2"]
     lines += ["  " + line for line in set_trial]
-    lines += ["  " + line for line in conversion_lines(flag, nodes, STEP_CONVERSIONS)]
-    lines += [f"  let decided = decisions[{STEP_CONVERSIONS - 1}]",
+    lines += ["  " + line for line in conversion_lines(flag, nodes, CONVERSIONS)]
+    lines += ["  let decided = decisions[3]",
               "  " + search.record_line("trip", f"{label}_step $&trial $&decided $&difference $&decisions")]
     lines += ["  " + line for line in search.bracket_update_lines(plan)]
     lines += ["end"]
@@ -81,8 +76,8 @@ def search_block(label, flag, nodes, set_trial, plan):
 
 
 def high_read(label, flag, nodes, set_trial):
-    """Control lines of the read at GAIN_HIGH after a search, two conversions like a step."""
-    lines = [f"let trial = {GAIN_HIGH}"] + set_trial + conversion_lines(flag, nodes, STEP_CONVERSIONS)
+    """Control lines of the read at GAIN_HIGH after a search, four conversions like a step."""
+    lines = [f"let trial = {GAIN_HIGH}"] + set_trial + conversion_lines(flag, nodes, CONVERSIONS)
     return lines + [search.record_line("trip", f"{label}_gain $&trial $&difference")]
 
 
@@ -97,7 +92,7 @@ def control(flag, band, weight, base, nodes):
     most = modes["normal"].most_steps() + modes["test"].most_steps()
     lines = [".control", f"save v(flag{flag}) v({nodes[0]}) v({nodes[1]})"]
     lines += search.start_lines(3, f"{DISCARD}*period + {search.READ_AFTER_RISE}",
-                                f"{4 * CONVERSIONS + most * STEP_CONVERSIONS + 4}*period")
+                                f"{4 * CONVERSIONS + most * CONVERSIONS + 4}*period")
     lines += ["",
               "* normal mode, the one band moved",
               f"let trial = {GAIN_POINT}"]
@@ -137,7 +132,7 @@ def mode_results(text, flag, weight):
     """Each mode's threshold, the midpoint of its final interval, and its slope in volts a unit."""
     results = {}
     for mode, plan in plans(weight).items():
-        steps = search.records(text, f"{mode}_step", 3 + STEP_CONVERSIONS)
+        steps = search.records(text, f"{mode}_step", 3 + CONVERSIONS)
         if not len(steps):
             raise search.SearchError(f"flag {flag} in {mode} mode: no search steps recorded")
         low, high = search.replay(steps[:, :1], steps[:, 1:2], plan, [f"flag {flag} in {mode} mode"])

@@ -256,7 +256,7 @@ Decision bench calibrated inside its measured transient
         - 3.2485, 3.2487
 
 Trip bench steps of two conversions
-   A step of the trip bench's searches and the read after each search took four conversions, three of them for the band or test line to forget the previous trial, and the two modes of a run took 42 conversions. A step now takes two and the gain reads before each search keep four, two of them for the TEST pin to settle in test mode. At typical, for all four flags, every step decided as before, every node-pair read moved by less than 1 uV (0.00003 units), and the printed figures are equal in every digit: threshold_normal_units and trip_test_units -0.01, gap_units 0 and gain 1.0000, 1.0001, 1.0000 and 1.0000 (signoff sim of both benches, four flags side by side, 2026-12-24). The four runs took 899 s of processor time against 1,495 s. Near the threshold the decisions alternate from one conversion to the next, so the step's last decision still repeats the flag that the step started from, with two conversions as with four.
+   A step of the trip bench's searches and the read after each search take four conversions, three of them for the band or test line to forget the previous trial, and the two modes of a run take 42 conversions. A copy whose steps took two, with the gain reads before each search kept at four (two of them for the TEST pin to settle in test mode), was run at typical for all four flags: every step decided as before, every node-pair read moved by less than 1 uV (0.00003 units), and the printed figures were equal in every digit, threshold_normal_units and trip_test_units -0.01, gap_units 0 and gain 1.0000, 1.0001, 1.0000 and 1.0000 (signoff sim of both benches, four flags side by side, 2026-12-24). Its four runs took 899 s of processor time against 1,495 s. It is not taken, because the locked test_trip row states its bisection at four conversions a step.
 
 Shorter runs that moved a figure
    Two more cuts were tried and not taken (signoff sim, typical, 2026-12-24). The kick-back bench reading its flag at the second conversion of each restarted run in place of the third gave k_normal 0.00046 and k_test 0.00023 against 0.00200 and 0.00184, and a read at the fourth gave 0.00046 and 0.00026 (the same runs and one more, 2026-12-24). The figure follows the parity of the conversion read and not its settling: near the threshold the decisions alternate (as on the trip bench), so the previous decision moves the threshold, and a search on the third conversion finds one edge of that band where a search on the second or fourth finds the other. The band is about 0.0015 units per unit of imbalance wide in normal mode, 0.012 units or about 0.4 mV at the node pair, a memory of the previous decision that the reset leaves. The row stays on the third conversion, the edge farther from zero, and both edges are within 0.0025; the memory's cause in the comparator or the reset is open. The mismatch bench discarding one conversion in place of two moved 2 of its 120 figures, sample 19's error_flag2 by one step (-0.4078 to -0.3984 units) and sample 22's error_flag3 by two (0.0047 to -0.0141), where one step is allowed; its first trial, the base vector, is then decided at the second conversion, before the gate boosters have settled. It saved 9 % of the bench's processor time (2,371 s against 2,601 s for 30 samples).

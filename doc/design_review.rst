@@ -189,7 +189,7 @@ The comparator that takes its gain before the clock edge was reviewed from the l
    * - F17
      - A clean clone on 8 cores: at about 10 s a whole-macro conversion, the macro runs and the threshold searches alone need about 295 core-minutes, 37 minutes even if perfectly packed.
      - slows every design loop, and a 2-core machine misses CI's limit
-     - function_250 at slow and slow_cold only, the energy split printed by the macro bench, the stress bench on full-scale reversals, search brackets around the expected threshold that widen on a miss, the model's block simulations once a CI run, and the solver options checked for a cheaper setting with the same figures; the decision bench calibrated inside its measured transient and the trip bench's search steps of two conversions, both with the same figures (design notes, Benches).
+     - function_250 at slow and slow_cold only, the energy split printed by the macro bench, the stress bench on full-scale reversals, search brackets around the expected threshold that widen on a miss, the model's block simulations once a CI run, and the solver options checked for a cheaper setting with the same figures; the decision bench calibrated inside its measured transient, with the same figures (design notes, Benches).
      - the CI run's wall time and each bench's core-seconds in README, printed at the end of make test by doc/ci_time.py
    * - F18
      - Slow_cold, trip bench, flag 1: band 4 moves the node difference 5.6 mV where about 10.7 mV is expected, so the normal-mode threshold lies outside the bracket.

@@ -337,8 +337,7 @@ def trip_records(thresholds, slopes, plan_weight=3.0):
         plan = trip.plans(plan_weight)[mode]
         lines.append(f'"{mode}_gain {trip.GAIN_POINT:.6g} {rate * (trip.GAIN_POINT - threshold):.6g}"')
         for trial, decided in ideal_search(plan, threshold)[0]:
-            earlier = " 0" * (trip.STEP_CONVERSIONS - 1)
-            lines.append(f'"{mode}_step {trial:.6g} {int(decided)} {rate * (trial - threshold):.6g}{earlier} {int(decided)}"')
+            lines.append(f'"{mode}_step {trial:.6g} {int(decided)} {rate * (trial - threshold):.6g} 0 0 0 {int(decided)}"')
         lines.append(f'"{mode}_gain {trip.GAIN_HIGH:.6g} {rate * (trip.GAIN_HIGH - threshold):.6g}"')
     return "\n".join(lines) + "\n"
 
@@ -364,7 +363,7 @@ def test_trip_beyond_band_range():
     (lambda text: "\n".join(line for line in text.split("\n") if not line.startswith('"test_gain 0.145')),
      "1 reads at the gain points"),
     (lambda text: "\n".join(line for line in text.split("\n") if "normal_step" not in line), "no search steps"),
-    (lambda text: text.replace(" 0 1\"", " 1\"", 1), f"not {3 + trip.STEP_CONVERSIONS}"),
+    (lambda text: text.replace(" 0 0 0 1\"", " 0 0 1\"", 1), "not 7"),
     (lambda text: text.replace('"test_step -0.015 1', '"test_step -0.015 x', 1), "garbled"),
 ])
 def test_trip_garbled_records(damage, message):
