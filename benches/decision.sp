@@ -330,6 +330,9 @@ let common = @vdcm_probe[dc]
 * on the decisions before it, so the correction is made twice, the second time with the flags
 * already toggling as in the measured conversions. One conversion alone took that difference for
 * gain, and at slow_cold it flipped the sign of the drive.
+* conversion 1 is the first with a band window, its reset started at the operating point; the
+* second pass reads conversions 3 and 4 with the flags toggling since conversion 1; conversions 5
+* to 8 are measured, the first four after the final correction
 let first_read = 1
 let second_read = 3
 let first_measured = 5
@@ -343,8 +346,17 @@ let stopid = 22
 let stopat = (first_read + 1)*period + 1.5n
 stop when time > $&stopat
 tran 10p $&tstop
+* A stop that fired after the next band window had opened (T/2 + 1 ns after the edge), or a run
+* that ended before tstop, would time a drive other than the calibrated one, so such a run prints
+* no figure.
+let calibration_ok = 1
 let pass = 0
 while pass < 2
+  let now = length(time) - 1
+  let window_opens = stopat - 1.5n + period/2 + 1n
+  if time[now] >= window_opens
+    let calibration_ok = 0
+  end
   let read = first_read
   if pass > 0
     let read = second_read
@@ -379,6 +391,10 @@ while pass < 2
     stop when time > $&stopat
   end
   resume
+end
+let now = length(time) - 1
+if time[now] < tstop - 1p
+  let calibration_ok = 0
 end
 
 * measured run
@@ -476,13 +492,17 @@ let clk_to_flag_ns = worst_pin*1e9
 let hold_margin_ns = hold_margin*1e9
 let timeout_margin_ns = timeout_margin*1e9
 let flag_hold_ns = flag_hold*1e9
-echo "delay_ns = $&delay_ns"
-echo "clk_to_flag_ns = $&clk_to_flag_ns"
-echo "hold_margin_ns = $&hold_margin_ns"
-echo "timeout_margin_ns = $&timeout_margin_ns"
-echo "flag_hold_ns = $&flag_hold_ns"
-echo "vdiff_mv = $&vdiff_mv"
-echo "core_energy_pj = $&energy"
+if calibration_ok
+  echo "delay_ns = $&delay_ns"
+  echo "clk_to_flag_ns = $&clk_to_flag_ns"
+  echo "hold_margin_ns = $&hold_margin_ns"
+  echo "timeout_margin_ns = $&timeout_margin_ns"
+  echo "flag_hold_ns = $&flag_hold_ns"
+  echo "vdiff_mv = $&vdiff_mv"
+  echo "core_energy_pj = $&energy"
+else
+  echo "decision: a calibration stop missed its place before the next band window, or the run ended before tstop"
+end
 .endc
 
 Vdcm_probe dcm_probe 0 {dcm}
