@@ -264,7 +264,7 @@ Shorter runs that moved a figure
 CI time
    The CI run of 2026-12-23 took 3,076 s on a clean clone with 8 cores, and at about 10 s a whole-macro conversion the macro runs and the threshold searches alone came to about 295 core-minutes. The cuts that keep every row, corner and sample count are function_250 at the slow corners only (the lock's change), the energy split printed by the macro bench, the stress bench on full-scale reversals, bracketed searches in the mismatch, trip, offset and kick-back benches, and the model's block simulations once a run (make model-params, whose include the model row reads). A measurement run of make test on those cuts (8 cores, 2026-12-24, doc/ci_time.py) took 2,402 s of wall time and about 14,300 core-seconds: macro 3,350, mismatch 2,760, trip 1,748, decision 1,035 and again 1,107 in the core's configuration, the P/N swap fault 971, offset 836, kick-back 669, switch 376, model 346 and 216 for its parameters, stress 272, timeout 240, the matrix-writer fault 235 and flow 139. The rows took 1,609 s and the faults 500 s. Its figures equal those of the CI run of 2026-12-23 but for the stress rows (new vectors), test_trip for flag 0 (0.00 units against 0.01, one step) and function_250 at slow_cold (195 flags against 196). The only change to that macro run is the supply a block, which leaves the circuit as it was and changes the order in which the solver takes it, and the stretch row misses either way. Three causes of wall time were then removed. The P/N swap fault ran the decision bench's 12 runs two at a time, so it is aimed at timeout_others, which runs the same core in 4 runs and counts flag 2 wrong in every conversion (8 of 12 flags at fast, signoff sim of the patched copy, 2026-12-24). The kick-back bench's single 669 s run was the last to end, so its two modes run side by side (the same k_normal 0.00199834 and k_test 0.00184424). A CI run with the two configurations side by side (clean clone, 8 cores, 2026-12-24) took 2,104 s, with the macro's rows 1,823 s and its faults 133 s. The rows ran 214 s longer than alone, because the first minutes ran up to 20 simulations on 8 cores, so the wall time gained nothing over the core's 193 s alone, and each run's length no longer measured its core-seconds. make test therefore runs the configurations one after the other.
 
-   With the decision bench calibrated inside its measured transient, the CI run of 2026-12-24 started at 07:32 UTC took 1,563 s of wall time and 10,873 core-seconds (clean clone, 8 cores), with every figure as before; the decision bench took 521 and 580 core-seconds in its two configurations against 1,299 and 1,563. The benches that did not change also ran 30 % shorter than in the earlier CI run of the day, so the machine accounts for much of the rest, and at that run's speed the total would be about 15,600 (README, CI time).
+   With the decision bench calibrated inside its measured transient, the CI run of 2026-12-24 started at 07:32 UTC took 1,563 s of wall time and 10,873 core-seconds (clean clone, 8 cores), with every figure as before; the decision bench took 521 and 580 core-seconds in its two configurations against 1,299 and 1,563. The benches that did not change also ran 30 % shorter than in the earlier CI run of the day, so the machine accounts for much of the rest, and at that run's speed the total would be about 15,600 (README, CI time). The decision bench then learnt to print no figure when a calibration stop comes after the next band window opens or the run ends before tstop (the same figures at typical, and a copy with a wrong stop number printed none, signoff sim, 2026-12-24), and the CI run started at 08:05 UTC took 1,617 s and 10,935 core-seconds with every figure as before.
 
 Solver settings
 ^^^^^^^^^^^^^^^

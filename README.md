@@ -17,7 +17,7 @@ Each comparator output drives one minimum inverter, and the inverters set a NAND
 
 ## Results
 
-The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-24 started at 07:32 UTC (`.ci/run` in a fresh clone with an empty HOME on 8 cores: exit 0, 190 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and the three planted faults of that configuration caught, 1,563 s of wall time). Every figure of signoff/nensign.toml came out the same as in the earlier CI run of that day (2,455 s), which ran the decision bench before its calibration moved into the measured transient, and every figure that the earlier run shares with the CI run of 2026-12-23 came out the same, except test_trip for flag 0 (0.00 units against 0.01, one step of its search), function_250 at slow_cold (195 flags against 196, after the macro bench moved to one supply a block) and the stress rows, whose bench now runs full-scale reversals. Figures marked "sim" come from `signoff sim` runs of the same design (one bench at one corner a run), and the CI run gave the same values where it ran the same bench and corner. Figures marked "before" are from the CI run of 2026-12-23 before the early clear. "Schematic core" marks a figure with the core's schematic, run the same day.
+The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-24 started at 08:05 UTC (`.ci/run` in a fresh clone with an empty HOME on 8 cores: exit 0, 190 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and the three planted faults of that configuration caught, 1,617 s of wall time). Every figure of signoff/nensign.toml came out the same as in the two earlier CI runs of that day (2,455 s and, at 07:32 UTC before the decision bench's check of its calibration stops, 1,563 s), the first of which ran the decision bench before its calibration moved into the measured transient, and every figure that the first run shares with the CI run of 2026-12-23 came out the same, except test_trip for flag 0 (0.00 units against 0.01, one step of its search), function_250 at slow_cold (195 flags against 196, after the macro bench moved to one supply a block) and the stress rows, whose bench now runs full-scale reversals. Figures marked "sim" come from `signoff sim` runs of the same design (one bench at one corner a run), and the CI run gave the same values where it ran the same bench and corner. Figures marked "before" are from the CI run of 2026-12-23 before the early clear. "Schematic core" marks a figure with the core's schematic, run the same day.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -106,32 +106,32 @@ CI runs `.ci/run`, which installs what it uses and runs `make test`.
 
 ## CI time
 
-The CI run of 2026-12-24 started at 07:32 UTC took 1,563 s of wall time on a clean clone on a machine with 8 cores (`ci: wall time` in its log), and its runs 10,873 core-seconds, against the aims of 1,800 s and about 12,000 core-seconds. The table is what `make test` printed at its end: the runs of each bench and fault and their core-seconds, each run's length from its command file to the end of its log (doc/ci_time.py). Every run is one ngspice process on one thread, except the model bench's decks, which run four at a time and are counted deck by deck, and the flow, which runs OpenROAD on two threads and is counted by its length. A run's length also counts its waits for a core, so for a run on one thread it is at least its processor time. sim-typical is make model-params. The last column is the earlier CI run of the same day (2,455 s of wall time), on the same benches but for the decision bench, whose calibration now runs inside its measured transient (8.9 periods a run against 15.3, doc/design_notes.rst, Benches).
+The CI run of 2026-12-24 started at 08:05 UTC took 1,617 s of wall time on a clean clone on a machine with 8 cores (`ci: wall time` in its log), and its runs 10,935 core-seconds, against the aims of 1,800 s and about 12,000 core-seconds. The table is what `make test` printed at its end: the runs of each bench and fault and their core-seconds, each run's length from its command file to the end of its log (doc/ci_time.py). Every run is one ngspice process on one thread, except the model bench's decks, which run four at a time and are counted deck by deck, and the flow, which runs OpenROAD on two threads and is counted by its length. A run's length also counts its waits for a core, so for a run on one thread it is at least its processor time. sim-typical is make model-params. The last column is the first CI run of the same day (2,455 s of wall time), on the same benches but for the decision bench, whose calibration now runs inside its measured transient (8.9 periods a run against 15.3, doc/design_notes.rst, Benches).
 
-Not all of the difference is the decision bench. The benches whose decks did not change took 9,772 core-seconds against 14,045 in the earlier run, 30 % fewer (macro 3,074 against 4,108, mismatch 2,586 against 3,495, trip 1,401 against 2,147), so this session's machine ran the same simulation in about 0.7 of the time. At the earlier run's speed the same work would come to about 15,600 core-seconds, over the aim, and on a 2-core machine of that speed to about 7,800 s, over CI's limit of 7,200 s. The aims are met in the measured run, which takes ci_time off the pending list, but the margin rests on the machine's speed: the macro, mismatch and trip benches are 65 % of the total, and the cuts tried on them each moved a figure or departed from a locked row's statement (doc/design_notes.rst, Solver settings and Benches).
+Not all of the difference is the decision bench. The benches whose decks did not change took 9,903 core-seconds against 14,045 in the first run, 30 % fewer (macro 3,009 against 4,108, mismatch 2,526 against 3,495, trip 1,452 against 2,147), so this session's machine ran the same simulation in about 0.7 of the time. At the first run's speed the same work would come to about 15,500 core-seconds, over the aim, and on a 2-core machine of that speed to about 7,750 s, over CI's limit of 7,200 s. The aims are met in the measured run, which takes ci_time off the pending list, but the margin rests on the machine's speed: the macro, mismatch and trip benches are 65 % of the total, and the cuts tried on them each moved a figure or departed from a locked row's statement (doc/design_notes.rst, Solver settings and Benches).
 
-| Configuration | Bench or fault | Runs | Core-seconds | Earlier run of the day |
+| Configuration | Bench or fault | Runs | Core-seconds | First run of the day |
 |---|---|---|---|---|
-| sim-typical | spec/model | 1 | 189 | 297 |
+| sim-typical | spec/model | 1 | 145 | 297 |
 | core | faults/missing_via | 1 | 1 | 2 |
-| core | spec/decision | 12 | 580 | 1563 |
-| nensign | faults/controller_counter | 1 | 1 | 2 |
-| nensign | faults/matrix_writer_band | 1 | 143 | 292 |
-| nensign | faults/swap_pn | 4 | 133 | 282 |
-| nensign | spec/controller | 1 | 2 | 3 |
-| nensign | spec/decision | 12 | 521 | 1299 |
+| core | spec/decision | 12 | 531 | 1563 |
+| nensign | faults/controller_counter | 1 | 2 | 2 |
+| nensign | faults/matrix_writer_band | 1 | 244 | 292 |
+| nensign | faults/swap_pn | 4 | 213 | 282 |
+| nensign | spec/controller | 1 | 3 | 3 |
+| nensign | spec/decision | 12 | 501 | 1299 |
 | nensign | spec/droop | 1 | 8 | 13 |
-| nensign | spec/flow | 1 | 140 | 159 |
-| nensign | spec/kickback | 2 | 476 | 764 |
-| nensign | spec/macro | 6 | 3074 | 4108 |
-| nensign | spec/mismatch | 30 | 2586 | 3495 |
-| nensign | spec/model | 1 | 320 | 439 |
-| nensign | spec/offset | 30 | 607 | 999 |
+| nensign | spec/flow | 1 | 118 | 159 |
+| nensign | spec/kickback | 2 | 558 | 764 |
+| nensign | spec/macro | 6 | 3009 | 4108 |
+| nensign | spec/mismatch | 30 | 2526 | 3495 |
+| nensign | spec/model | 1 | 274 | 439 |
+| nensign | spec/offset | 30 | 602 | 999 |
 | nensign | spec/stress | 2 | 230 | 361 |
-| nensign | spec/switch | 1 | 288 | 449 |
-| nensign | spec/timeout | 4 | 173 | 231 |
-| nensign | spec/trip | 4 | 1401 | 2147 |
-| all | | 115 | 10873 | 16907 |
+| nensign | spec/switch | 1 | 341 | 449 |
+| nensign | spec/timeout | 4 | 176 | 231 |
+| nensign | spec/trip | 4 | 1452 | 2147 |
+| all | | 115 | 10935 | 16907 |
 
 ## Files
 
