@@ -1,8 +1,7 @@
-"""Input offset of one comparator on its real node loads, bisected in one transient."""
+"""Input offset of the core's comparator 0 on its real node loads, bisected in one transient."""
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -16,12 +15,12 @@ NODE_UNITS = 25
 BAND_UNITS = 16
 # a comparator's offset is nil by design; the search is in units of dot product
 EXPECTED = 0.0
-# eight halvings reach 0.8/256 = 0.0031 units. +/-0.4 holds 1.5 sigma of the present comparator
-# (0.26 units) and 7 sigma of the 0.057 that the row allows, and with one threshold a sample a
-# widening costs less over 30 samples than a wider bracket would
+# eight halvings reach 0.8/256 = 0.0031 units. +/-0.4 holds 7 sigma of the 0.057 that the row allows
+# but only 1.1 sigma of the drawn comparator (0.354 units), so 11 of its 30 samples widen, 328
+# conversions against about 270 for +/-0.8. The bracket is kept for a comparator that meets the row.
 HALF_WIDTH = 0.4
 RESOLUTION = 2 * HALF_WIDTH / 2 ** 8
-# two widenings reach 1.6 units either way, twice the 3 sigma of any comparator tried
+# two widenings reach 1.6 units either way, 1.5 times the 3 sigma of the drawn comparator
 REACH = 1.6
 WIDENINGS = 2
 PLAN = search.Bracket(EXPECTED, HALF_WIDTH, RESOLUTION, WIDENINGS, EXPECTED - REACH, EXPECTED + REACH)
@@ -30,9 +29,12 @@ DISCARD = 2
 STEP_VOLTS = 0.1
 NAME = "offset"
 SAVED = 3
-STANDARD_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_xor2_1")
 PHASE_NETS = {"CLK": "clk", "DONE": "done", "CMP": "cmp", "CMPB": "cmpb", "RST": "rst", "EVAL": "eval",
               "VCMP": "vcmp", "VDD": "vdd", "VSS": "0"}
+CORE_NETS = {"P0": "p0", "N0": "n0", "P1": "p1", "N1": "n1", "P2": "p2", "N2": "n2", "P3": "p3", "N3": "n3",
+             "VRST": "vrst", "CMP": "cmp", "CMPB": "cmpb", "RSTH": "rsth", "FLAG0": "flag0", "FLAG1": "flag1",
+             "FLAG2": "flag2", "FLAG3": "flag3", "DONE": "done", "VDD": "vdd", "VSS": "0"}
+IDLE_SLICES = (1, 2, 3)
 
 
 def band_levels(dot):
@@ -42,75 +44,86 @@ def band_levels(dot):
 
 
 def node_loads(node, band):
-    """16 units on the node's band line and 9 on VCM, with the matrix's wire estimates."""
+    """16 units on the node's band line and 9 on VCM, with the matrix's wire estimates.
+
+    A band line tied to VCM is held by the VCM source, so it gets no wire load.
+    """
     lines = [f"XU{node}_{index} {node} {band} cap_cmim w=3.5u l=3.5u" for index in range(BAND_UNITS)]
     lines += [f"XD{node}_{index} {node} vcm cap_cmim w=3.5u l=3.5u" for index in range(NODE_UNITS - BAND_UNITS)]
-    lines += [f"XW{node} {node} 0 cparasitic c=15f", f"XWB{node} {band} 0 cparasitic c=25f"]
+    lines += [f"XW{node} {node} 0 cparasitic c=15f"]
+    lines += [f"XWB{node} {band} 0 cparasitic c=25f"] if band != "vcm" else []
     return lines
 
 
-def phase_instance(netlist):
-    """The phase generator's instance, its pins connected by name."""
-    found = re.search(r"(?im)^\.subckt\s+phase_gen\s+([^\n]*)", Path(netlist).read_text(errors="replace"))
+def subcircuit_pins(netlist, cell):
+    """Pins of a subcircuit in the netlist, continuation lines joined, or None when it is not there."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)", text)
     if not found:
-        raise search.SearchError(f"{netlist}: no phase_gen")
-    pins = found.group(1).split()
-    unknown = [pin for pin in pins if pin.upper() not in PHASE_NETS]
+        return None
+    return [word for word in found.group(1).split() if "=" not in word]
+
+
+def instance(netlist, cell, name, nets):
+    """An instance of cell with its pins connected by name."""
+    pins = subcircuit_pins(netlist, cell)
+    if pins is None:
+        raise search.SearchError(f"{netlist}: no {cell} subcircuit")
+    unknown = [pin for pin in pins if pin.upper() not in nets]
     if unknown:
-        raise search.SearchError(f"phase_gen has pins this bench does not drive: {' '.join(unknown)}")
-    return "xphase " + " ".join(PHASE_NETS[pin.upper()] for pin in pins) + " phase_gen"
+        raise search.SearchError(f"{cell} has pins this bench does not drive: {' '.join(unknown)}")
+    missing = sorted(set(nets) - {pin.upper() for pin in pins})
+    if missing:
+        raise search.SearchError(f"{cell} lacks the pins {' '.join(missing)}")
+    return f"{name} " + " ".join(nets[pin.upper()] for pin in pins) + f" {cell}"
 
 
-def circuit(header, netlist, extra, vrst):
-    """The measured comparator in slice 0 and three idle ones, so CMP, CMPB and RSTH carry the core's load.
+def core_instance(netlist):
+    """The core's instance. A netlist without the core fails, because no schematic comparator may stand in."""
+    if subcircuit_pins(netlist, "core") is None:
+        raise search.SearchError(f"{netlist} has no core subcircuit, so there is no drawn comparator to measure; "
+                                 "list core in the bench's cells")
+    return instance(netlist, "core", "xcore", CORE_NETS)
 
-    Every output drives one minimum inverter. The measured pair's inverters set a NAND latch and
-    an XOR that tells phase_gen the decision is made, as the core's detect does for four slices.
+
+def circuit(header, netlist, vrst):
+    """The core with slice 0 on the measured node pair, and phases and reset line as in the macro.
+
+    Slices 1 to 3 sit on node loads of their own with their band lines on VCM, so each decides on
+    its own offset. The core's DONE ends the hold, and FLAG0 is read.
     """
-    lines = ["Nensign comparator offset on its node loads",
+    nodes = [f"p{slice_}" for slice_ in range(4)] + [f"n{slice_}" for slice_ in range(4)]
+    lines = ["Nensign comparator offset in the core on its node loads",
              f'.include "{header}"',
-             f'.include "{netlist}"']
-    lines += [f'.include "{extra}"'] if extra else []
-    high, low = band_levels(0)
-    lines += [".param tper=5n",
-              ".option rshunt=1e12",
-              "Vdd vdd 0 {vdd}",
-              f"Vvcm vcm_source 0 {VCM}",
-              "Rvcm vcm_source vcm 20",
-              f"Vvrst vrst_source 0 {vrst}",
-              "Rvrst vrst_source vrst 20",
-              "Vperiod period_node 0 {tper}",
-              "",
-              "Vclk clk_source 0 PULSE({vdd} 0 {tper/2-50p} 100p 100p {tper/2-100p} {tper})",
-              "Rclk clk_source clk 500",
-              phase_instance(netlist),
-              "xboostr rst rsth vdd 0 gate_boost kick=24u pre=20u pass=15u pull=8u",
-              "XWRSTH rsth 0 cparasitic c=25f",
-              "XWCMP cmp 0 cparasitic c=20f",
-              "XWCMPB cmpb 0 cparasitic c=20f",
-              "",
-              "xdut p n cmp cmpb outp outn vdd 0 comparator",
-              "xinvp setb outp vdd 0 sg13g2_inv_1",
-              "xinvn resetb outn vdd 0 sg13g2_inv_1",
-              "xlatchq flag setb flagb vdd 0 sg13g2_nand2_1",
-              "xlatchqb flagb resetb flag vdd 0 sg13g2_nand2_1",
-              "xdone done setb resetb vdd 0 sg13g2_xor2_1",
-              "Cflag flag 0 5f",
-              "Cflagb flagb 0 5f",
-              "xresetp p vrst rsth 0 reset_switch",
-              "xresetn n vrst rsth 0 reset_switch"]
-    for slice_ in (1, 2, 3):
-        lines += [f"xidle{slice_} vrst vcm cmp cmpb outp{slice_} outn{slice_} vdd 0 comparator",
-                  f"xidlep{slice_} setb{slice_} outp{slice_} vdd 0 sg13g2_inv_1",
-                  f"xidlen{slice_} resetb{slice_} outn{slice_} vdd 0 sg13g2_inv_1"]
-    lines += [f"xspare{index} vrst vrst rsth 0 reset_switch" for index in range(6)]
+             f'.include "{netlist}"',
+             ".param tper=5n",
+             ".option rshunt=1e12",
+             "Vdd vdd 0 {vdd}",
+             f"Vvcm vcm_source 0 {VCM}",
+             "Rvcm vcm_source vcm 20",
+             f"Vvrst vrst_source 0 {vrst}",
+             "Rvrst vrst_source vrst 20",
+             "Vperiod period_node 0 {tper}",
+             "",
+             "Vclk clk_source 0 PULSE({vdd} 0 {tper/2-50p} 100p 100p {tper/2-100p} {tper})",
+             "Rclk clk_source clk 500",
+             instance(netlist, "phase_gen", "xphase", PHASE_NETS),
+             "xboostr rst rsth vdd 0 gate_boost kick=18.5u pre=12u pass=9u pull=5u",
+             "XWRSTH rsth 0 cparasitic c=10f",
+             "XWCMP cmp 0 cparasitic c=20f",
+             "XWCMPB cmpb 0 cparasitic c=20f",
+             "",
+             core_instance(netlist)]
+    lines += [f"Cflag{flag} flag{flag} 0 20f" for flag in range(4)]
     lines += ["",
-              f"Vbp bp_source 0 PWL(0 {VCM} {{1.5*tper+1n}} {VCM} {{1.5*tper+1.1n}} {VCM + STEP_VOLTS / 2})",
-              "Rbp bp_source bp 500",
-              f"Vbn bn_source 0 PWL(0 {VCM} {{1.5*tper+1n}} {VCM} {{1.5*tper+1.1n}} {VCM - STEP_VOLTS / 2})",
-              "Rbn bn_source bn 500"]
-    lines += node_loads("p", "bp") + node_loads("n", "bn")
-    lines += [f".ic v(p)={vrst} v(n)={vrst}"]
+              f"Vbp0 bp0_source 0 PWL(0 {VCM} {{1.5*tper+1n}} {VCM} {{1.5*tper+1.1n}} {VCM + STEP_VOLTS / 2})",
+              "Rbp0 bp0_source bp0 500",
+              f"Vbn0 bn0_source 0 PWL(0 {VCM} {{1.5*tper+1n}} {VCM} {{1.5*tper+1.1n}} {VCM - STEP_VOLTS / 2})",
+              "Rbn0 bn0_source bn0 500"]
+    lines += node_loads("p0", "bp0") + node_loads("n0", "bn0")
+    for slice_ in IDLE_SLICES:
+        lines += node_loads(f"p{slice_}", "vcm") + node_loads(f"n{slice_}", "vcm")
+    lines += [".ic " + " ".join(f"v({node})={vrst}" for node in nodes)]
     return lines
 
 
@@ -121,7 +134,7 @@ def control():
     the next trial from T/2 + 1 ns, after RSTH is down at every corner.
     """
     lines = [".control",
-             "save v(flag) v(p) v(n)",
+             "save v(flag0) v(p0) v(n0)",
              "let period = @vperiod[dc]",
              "let supply = @vdd[dc]"]
     lines += search.bracket_start_lines(PLAN, 1)
@@ -131,11 +144,11 @@ def control():
               "stop when time > $&stopat",
               "tran 20p $&tstop 0 50p",
               "let now = length(time) - 1",
-              "let p_before = v(p)[now]",
-              "let n_before = v(n)[now]"]
+              "let p_before = v(p0)[now]",
+              "let n_before = v(n0)[now]"]
     lines += search.advance_lines(f"{DISCARD}*period - 60p")
-    lines += ["let p_after = v(p)[now]",
-              "let n_after = v(n)[now]",
+    lines += ["let p_after = v(p0)[now]",
+              "let n_after = v(n0)[now]",
               search.record_line(NAME, f"attenuation {STEP_VOLTS} $&p_before $&n_before $&p_after $&n_after"),
               f"let applied_p = {VCM + STEP_VOLTS / 2}",
               f"let applied_n = {VCM - STEP_VOLTS / 2}"]
@@ -146,11 +159,11 @@ def control():
               "  let move = stopat - 1.2n + period/2 + 1n",
               "  let moved = move + 100p"]
     for side in "pn":
-        lines += [f"  alter @vb{side}[pwl] = [ 0 $&applied_{side} $&start $&applied_{side} $&edge {VCM} "
+        lines += [f"  alter @vb{side}0[pwl] = [ 0 $&applied_{side} $&start $&applied_{side} $&edge {VCM} "
                   f"$&move {VCM} $&moved $&level_{side} ]",
                   f"  let applied_{side} = level_{side}"]
     lines += ["  " + line for line in search.advance_lines("stopat + period")]
-    lines += ["  let decided = v(flag)[now] gt supply/2",
+    lines += ["  let decided = v(flag0)[now] gt supply/2",
               "  " + search.record_line(NAME, "step $&trial $&decided")]
     lines += ["  " + line for line in search.bracket_update_lines(PLAN)]
     lines += ["end", ".endc", ".end"]
@@ -209,16 +222,13 @@ def offset(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--extra", default=None, help="netlist included after the cells, for kit cells they lack")
     parser.add_argument("--vrst", type=float, default=VRST, help=f"node reset level, {VRST} V by default")
     arguments = parser.parse_args()
 
     try:
         paths = search.environment()
         folder = paths["folder"]
-        extra = arguments.extra or standard_cells(paths["netlist"], folder)
-        deck = circuit(paths["header"], paths["netlist"], extra, arguments.vrst) + control()
-        deck[3:3] = schematic_blocks(paths["netlist"])
+        deck = circuit(paths["header"], paths["netlist"], arguments.vrst) + control()
         search.run(folder, "\n".join(deck) + "\n", NAME)
         units, millivolts, a = offset(folder / f"{NAME}.records")
     except search.SearchError as error:
@@ -230,38 +240,6 @@ def main():
     print(f"offset_mv = {millivolts:.4f}")
     print(f"offset_units = {units:.5f}")
     return 0
-
-
-def schematic_blocks(netlist):
-    """Include lines for the comparator and reset switch when the core comes extracted and flat.
-
-    The extracted core keeps no subcircuit of its own blocks, so this bench then measures the
-    comparator's schematic and says so.
-    """
-    defined = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace"))}
-    missing = [name for name in ("comparator", "reset_switch") if name not in defined]
-    for name in missing:
-        print(f"note: {name} is taken from spice/{name}.spice, because the netlist has no such subcircuit")
-    return [f'.include "{search.ROOT / "spice" / f"{name}.spice"}"' for name in missing]
-
-
-def standard_cells(netlist, folder):
-    """A file with the kit cells that the bench places and the cells' netlist does not define, or None."""
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text(errors="replace")))
-    missing = [name for name in STANDARD_CELLS if name.lower() not in {cell.lower() for cell in defined}]
-    if not missing:
-        return None
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    text = library.read_text(errors="replace")
-    found = []
-    for name in missing:
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text)
-        if not match:
-            raise search.SearchError(f"{library}: no cell {name}")
-        found.append(match.group(0))
-    extra = folder / "offset_cells.spice"
-    extra.write_text("\n\n".join(found) + "\n")
-    return extra
 
 
 if __name__ == "__main__":

@@ -1,7 +1,50 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and corner that gave them and say whether the core was the schematic or the drawn core's extraction. Runs named "scratch" were made outside signoff on a reduced deck and are not kept. The revision after the first cut comes first, and the first cut's own entries follow it.
+Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and corner that gave them and say whether the core was the schematic or the drawn core's extraction. Runs named "scratch" were made outside signoff on a reduced deck and are not kept. The second revision comes first, then the revision after the first cut, and the first cut's own entries follow them.
+
+Second revision
+---------------
+
+Pre-integrating comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pre-integrating double-tail was worked out on a scratch one-comparator deck: one comparator with its output inverters, XOR detect and NAND latch on two nodes of 25 units (16 on a band line behind 500 ohm, 9 on VCM, wire estimates as on the offset bench), its equalizer and reset switches, and ideal phases. CLK rises every 5 ns, CMP 0.1 ns after it and for 0.9 ns, the bands go to their levels at T/2 + 0.2 ns, and INT rises 0.8 ns later, 1.47 ns before CLK. G1 is the difference of FP and FN at the CLK rise over the node difference that the drive puts on the pair before INT rises (2.5 to 2.7 mV here). Offsets were bisected on the drive over ten fixed seeds (11 to 20) at typical. The first stage precharges FP, FN and the pair's drains (DP, DN) to VDD while INT is low, integrates on a tail switched by the stop logic, and two identical skewed inverters on FP and FN (or DP and DN) end the integration by opening switches in series with the drains. It is a new design and these are its three recorded attempts on the threshold rows and comparator_offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Result
+   * - 1
+     - 24 um2 pair (48 um / 0.5 um a side), PMOS series switches opened by a nor3 of the two detectors and INT, a footer on the release devices opened by the slice's own detect
+     - With the detectors on FP and FN, the PMOS switches stopped conducting near their threshold (FP about 0.55 V), both sides settled at the same level and G1 was 0.7 to 3.3. With the detectors on DP and DN, G1 was 4.1 to 4.9 at typical, dcm 0, offset sigma 2.39 mV and mean 0.36 mV (ten seeds). With mismatch in the pair alone it was 1.21 mV, in the second stage alone 3.41 mV. Latch devices of 0.3 um (PMOS) and 0.5 um (NMOS) length cut the second stage to 1.64 mV but doubled the decision from CMP to 0.44 ns at typical. The stop came after CLK at slow, and at dcm +0.2 G1 fell to 0.27 at typical, with the decision 0.74 ns from CMP at typical and 0.96 ns at slow_cold and the high output level at 0.57 V at slow and slow_cold.
+   * - 2
+     - NMOS series switches and a stop gate of its own in which CMP resumes the integration (no footer), detectors on FP and FN
+     - The NMOS switch conducts only once DP has fallen a threshold below VDD, so DP fell 0.45 to 0.7 V alone into the pair's triode region before FP moved. G1 was 0.1 to 2.2 at slow, and with a 1.5 um tail the flag came out wrong at typical.
+   * - 3
+     - 32 um2 pair (64 um / 0.5 um), transmission-gate series switches (2 um NMOS, 4 um PMOS), 1 um / 0.5 um tail, detectors on FP and FN (4 um PMOS, 0.15 um / 2 um NMOS), CMP resumes the integration, first-cut second stage
+     - G1 6.2 at typical, dcm 0 (7.7 at -0.2, 2.1 at +0.2) and 4.7 to 8.9 at fast, decision 0.14 to 0.22 ns from CMP. At slow and slow_cold the stop was not reached before CLK at any common mode (G1 1.1 to 3.7 at CLK), and at slow_cold the decision took 0.95 to 1.08 ns from CMP, with the wrong flag at dcm 0. Offset sigma 3.26 mV, mean -0.12 mV (ten seeds, typical).
+
+Three effects set these figures, and none of them is a sizing that more attempts of the same kind would remove.
+
+Triode at the stop
+   The pair's source sits at the node level less its gate-source voltage, 0.45 V at typical with the node at VRST and 0.7 V at VRST + 0.2 V. Once DP and DN fall to within about 0.1 V of it, the side that has fallen further conducts less, and the difference that the integration built decays. FP and FN can therefore fall only from VDD to 0.6 V at VRST and to about 0.8 V at VRST + 0.2 V, which caps G1 near 6 at typical and near 3 at the high common mode and at 1.08 V. The inverter detectors trip at 0.73 V at typical, 0.66 V at slow and 0.56 V at slow_cold (DC, 2 um PMOS on a 0.15 um / 1 um NMOS), and their delay adds 0.1 to 0.15 V of overshoot, so at slow_cold the stop lands below the triode edge even at dcm 0.
+
+Charge of the pair
+   The floating node gives back the input pair's inversion charge. As the tail turns on, each node falls by about 50 mV, and the side with the larger gate voltage gives more charge, so the node difference fell from 2.68 to 1.41 mV during the integration at typical and returned once the pair stopped. The threshold does not move, but G1 against the applied difference loses 35 to 45 %. Shorter input devices draw less of this charge for the same area and current, which is why 0.5 um was kept rather than the 1 um that the kick-back estimate favours.
+
+No window at slow
+   The band lines' settling was measured on the macro (scratch copy of the macro deck, 200 MS/s, present phase_gen). The band select rises 1.89 ns before CLK at fast, 1.59 ns at typical and 1.06 ns at slow and slow_cold, the bootstrapped gates turn on 0.1 to 0.25 ns after it, and the band lines reach 0.7 % of their step 0.54 to 0.76 ns after the select at fast and 0.95 to 1.07 ns at slow (time constants 87 to 156 ps). An RC timer in phase_gen (an rhigh resistor on a 14 fF cap_cmim, started by a copy of the select's gates, forced high by CLK) placed five time constants after the select at every corner then rises 0.67 ns before CLK at typical, 0.04 ns before it at slow and 0.22 ns after it at slow_cold, where CLK forces it. The integration that G1 needs (0.5 to 1 ns) has no room at the slow corners at 200 MS/s unless the break-before-make chain (CLK fall to EVAL 0.63 ns and EVAL to the select 0.75 ns at slow, all kit delay cells) is shortened by about 0.5 ns. The timer also added 0.25 to 0.38 pJ a conversion to phase_gen (0.897 to 1.202 pJ at typical), against a power row that is already missed.
+
+Static preamplifier
+   The fallback was checked at DC only: a 24 um2 pair on rppd loads with a switched NMOS tail. Sized for a 0.1 to 0.3 V load drop, its gain was 3.7 to 4.3 at typical, 4.7 to 5.1 at slow_cold and 5.8 to 6.1 at fast, but 2.0 to 2.3 at slow, where the hot resistor and tail leave the drains within 0.17 V of VDD. It drew 54 to 145 uA a comparator at typical, 0.5 to 1.4 pJ a conversion for the four over a 2 ns window. With the first cut's 7.8 mV second stage behind a gain of 2 at slow, it cannot reach the 1.7 mV that comparator_offset allows, and it adds to the power row's excess, so it was not built into a comparator.
+
+The design therefore stays with the first-cut comparator, and the threshold rows and comparator_offset stay pending with their figures. A pre-integrating stage needs about 0.5 ns more settle window at slow from a shorter break-before-make chain, and a stop level referred to the pair's source rather than to VDD. The drawn core's own share of the offset, from the FP and FN wiring (F15), is the next layout step and is not in the design yet.
+
+Offset bench on the drawn comparator
+   The offset bench measured the comparator's schematic, because the extracted core is flat and has no comparator subcircuit. It now places the whole core from the signoff netlist, with slice 0 on the measured node pair and slices 1 to 3 on node loads of their own with their band lines on VCM, and the core's own DONE ends the hold. A netlist without the core makes it fail. On the drawn core it reads sigma 0.354 units (11.7 mV) against 0.260 on the schematic, a mean of -4.88 mV over the 30 samples and -0.57 mV without mismatch, at an attenuation of 0.8236 (signoff sim, typical, 30 samples, 2026-12-24). The mean is printed by the project row comparator_offset_mean, held to the 0.3 mV of the offset budget. At this sigma the mean of 30 samples scatters by about 2.1 mV, so that row can only be judged once comparator_offset is met. A run takes about 45 s against 17 s, and the 30 samples 1,597 core-seconds, because 11 of them widen the +/-0.4-unit bracket.
 
 Revision
 --------

@@ -170,7 +170,7 @@ The comparator that takes its gain before the clock edge was reviewed from the l
      - Slow, 200 MS/s: a kit delay chain long enough for the band lines to settle at fast places INT only 0.2 ns before CLK at slow, and at 250 MS/s after CMP.
      - breaks decision_time, clk_to_flag and function_250
      - INT from an RC timer of a kit resistor and cap_cmim, forced high by CLK.
-     - open. Decision bench with phase_gen's own INT at slow and slow_cold, function_250.
+     - open. The band lines' settling and an RC timer of this kind were measured on a scratch copy of the macro (design notes, Second revision): at slow the timer fires 0.04 ns before CLK, so INT is not in the design and no test covers it.
    * - F14
      - Typical: the pre-integrating first stage saves at most about 0.45 pJ while its neutralization and release current add as much.
      - breaks power
@@ -185,7 +185,7 @@ The comparator that takes its gain before the clock edge was reviewed from the l
      - Typical, 12 units on one side: the FP and FN ramp couples 13 mV of common mode into the nodes through C_gd, about 0.03 units.
      - breaks kick-back, test_trip and model_agreement
      - Neutralization sized on the real ramp, longer input devices.
-     - open. Kick-back bench with phase_gen's own INT, test_trip, model_agreement.
+     - open. INT is not in the design (F13), so the kick-back bench still runs the first-cut comparator on CMP.
    * - F17
      - A clean clone on 8 cores: at about 10 s a whole-macro conversion, the macro runs and the threshold searches alone need about 295 core-minutes, 37 minutes even if perfectly packed.
      - slows every design loop, and a 2-core machine misses CI's limit
@@ -215,4 +215,4 @@ The comparator that takes its gain before the clock edge was reviewed from the l
      - A review deck: opening the first-stage tail after the stop loses the FP and FN difference at every corner, and a stage without a stop decides with the wrong sign at fast.
      - breaks the pre-integrating first stage
      - Series switches on the pair's drains with precharged inner nodes, and a stop well above the release devices' threshold.
-     - open. The one-comparator deck at four corners, the threshold rows on the extracted core.
+     - open. Three attempts on a scratch one-comparator deck at four corners (design notes, Second revision): series switches held the difference at typical, but the stop lands in the pair's triode region at VRST + 0.2 V and at slow_cold. No pre-integrating stage is in the core, so no test covers it.

@@ -30,7 +30,8 @@ The core is drawn (make layout) and every bench of signoff/nensign.toml simulate
 | timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 at every corner (CI) | typical, slow, slow_cold, fast | met |
 | timeout_acted, conversions ended by the time-out (project row) | at least 4 | 4 (CI) | slow_cold | met |
 | threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.34, 1.46, 1.57, 1.41 (CI) | typical | missed, pending (1.40, 1.18, 1.25, 1.08 before; 0.77, 0.71, 0.73, 0.69 with the schematic core) |
-| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.260 units (CI) | typical | missed, pending (the bench measures the comparator's schematic) |
+| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.354 units, 11.7 mV (sim, comparator 0 of the drawn core) | typical | missed, pending (0.260 when the bench measured the comparator's schematic, CI of 08:05) |
+| comparator_offset_mean, mean of the same samples (project row) | +/- 0.3 mV | -4.88 mV (sim; -0.57 mV without mismatch) | typical | missed, pending |
 | test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.00 for every flag (CI; 0.01 for flag 0 on 2026-12-23) | typical | met |
 | test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 1.0000 to 1.0001 (CI) | typical | met |
 | power, VDD at 200 MS/s | at most 0.8 mW | 0.998 mW (CI) | typical | missed, pending (0.948 mW before; 0.847 mW with the schematic core) |
