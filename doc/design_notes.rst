@@ -19,7 +19,7 @@ The pre-integrating double-tail was worked out on a scratch one-comparator deck:
      - Result
    * - 1
      - 24 um2 pair (48 um / 0.5 um a side), PMOS series switches opened by a nor3 of the two detectors and INT, a footer on the release devices opened by the slice's own detect
-     - With the detectors on FP and FN, the PMOS switches stopped conducting near their threshold (FP about 0.55 V), both sides settled at the same level and G1 was 0.7 to 3.3. With the detectors on DP and DN, G1 was 4.1 to 4.9 at typical, dcm 0, offset sigma 2.39 mV and mean 0.36 mV (ten seeds). With mismatch in the pair alone it was 1.21 mV, in the second stage alone 3.41 mV. Latch devices of 0.3 um (PMOS) and 0.5 um (NMOS) length cut the second stage to 1.64 mV but doubled the decision from CMP to 0.44 ns at typical. The stop came after CLK at slow, and at dcm +0.2 G1 fell to 0.27 at typical, with the decision 0.74 ns from CMP at typical and 0.96 ns at slow_cold and the high output level at 0.57 V at slow and slow_cold.
+     - With the detectors on FP and FN, the PMOS switches stopped conducting near their threshold (FP about 0.55 V), both sides settled at the same level and G1 was 0.7 to 3.3. With the detectors on DP and DN, G1 was 4.9 at typical, dcm 0 (4.1 with a 32 um2 pair of 1 um length), offset sigma 2.39 mV and mean 0.36 mV (ten seeds). With mismatch in the pair alone it was 1.21 mV, in the second stage alone 3.41 mV. Latch devices of 0.3 um (PMOS) and 0.5 um (NMOS) length cut the second stage to 1.64 mV but doubled the decision from CMP to 0.44 ns at typical. With those latch devices the stop came after CLK at slow, and at dcm +0.2 G1 fell to 0.27 at typical, with the decision 0.74 ns from CMP at typical and 0.96 ns at slow_cold and the high output level at 0.57 V at slow and slow_cold.
    * - 2
      - NMOS series switches and a stop gate of its own in which CMP resumes the integration (no footer), detectors on FP and FN
      - The NMOS switch conducts only once DP has fallen a threshold below VDD, so DP fell 0.45 to 0.7 V alone into the pair's triode region before FP moved. G1 was 0.1 to 2.2 at slow, and with a 1.5 um tail the flag came out wrong at typical.
