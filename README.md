@@ -30,8 +30,8 @@ The core is drawn (make layout) and every bench of signoff/nensign.toml simulate
 | timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 at every corner (CI) | typical, slow, slow_cold, fast | met |
 | timeout_acted, conversions ended by the time-out (project row) | at least 4 | 4 (CI) | slow_cold | met |
 | threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.34, 1.46, 1.57, 1.41 (CI) | typical | missed, pending (1.40, 1.18, 1.25, 1.08 before; 0.77, 0.71, 0.73, 0.69 with the schematic core) |
-| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.354 units, 11.7 mV (CI of 14:28, comparator 0 of the drawn core) | typical | missed, pending (0.260 when the bench measured the comparator's schematic, CI of 08:05) |
-| comparator_offset_mean, mean of the same samples (project row) | +/- 0.3 mV | -4.88 mV (CI of 14:28; -0.57 mV without mismatch, sim) | typical | missed, pending |
+| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.354 units, 11.7 mV (CI of 15:09, comparator 0 of the drawn core) | typical | missed, pending (0.260 when the bench measured the comparator's schematic, CI of 08:05) |
+| comparator_offset_mean, mean of the same samples (project row) | +/- 0.3 mV | -4.88 mV (CI of 15:09; -0.57 mV without mismatch, sim) | typical | missed, pending |
 | test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.00 for every flag (CI; 0.01 for flag 0 on 2026-12-23) | typical | met |
 | test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 1.0000 to 1.0001 (CI) | typical | met |
 | power, VDD at 200 MS/s | at most 0.8 mW | 0.998 mW (CI) | typical | missed, pending (0.948 mW before; 0.847 mW with the schematic core) |
@@ -107,7 +107,7 @@ CI runs `.ci/run`, which installs what it uses and runs `make test`.
 
 ## CI time
 
-The latest CI run, of 2026-12-24 started at 14:28 UTC on a clean clone on 8 cores, exited 0 (194 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and 3 of 3 faults caught) and took 1,820 s of wall time and 13,342 core-seconds, over the aims of 1,800 s and about 12,000. Its table is below beside the run of 08:05. The offset bench now simulates the whole drawn core, 1,567 core-seconds against 602, and the run shared the machine with a signoff run of the core's layout, which slowed the benches whose decks did not change (macro 3,369 against 3,009, trip 1,949 against 1,452). Every failing row other than the offset bench's two read as in the run of 08:05 (threshold rows 1.34, 1.46, 1.57 and 1.41 units, power 0.998 mW), the other figures were not compared one by one, and the offset figures of the results table are from this run. ci_time is back on the pending list.
+The latest CI run, of 2026-12-24 started at 15:09 UTC on a clean clone on 8 cores, exited 0 (194 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and 3 of 3 faults caught) and took 1,664 s of wall time and 12,306 core-seconds, against the aims of 1,800 s and about 12,000 (about 6,150 s on 2 cores of this machine's speed). Its table is below beside the run of 08:05. The offset bench now simulates the whole drawn core, 1,568 core-seconds against 602, which is most of the increase. The run before it, at 14:28 on the same commit but for the design notes, shared the machine with a signoff run of the core's layout and took 1,820 s and 13,342 core-seconds. Every failing row read the same in both runs (threshold rows 1.34, 1.46, 1.57 and 1.41 units, power 0.998 mW, comparator_offset 0.354 units, comparator_offset_mean -4.88 mV), and the other figures were not compared one by one.
 
 The CI run of 2026-12-24 started at 08:05 UTC took 1,617 s of wall time on a clean clone on a machine with 8 cores (`ci: wall time` in its log), and its runs 10,935 core-seconds, against the aims of 1,800 s and about 12,000 core-seconds. The table is what `make test` printed at its end: the runs of each bench and fault and their core-seconds, each run's length from its command file to the end of its log (doc/ci_time.py). Every run is one ngspice process on one thread, except the model bench's decks, which run four at a time and are counted deck by deck, and the flow, which runs OpenROAD on two threads and is counted by its length. A run's length also counts its waits for a core, so for a run on one thread it is at least its processor time. sim-typical is make model-params. The last column is the first CI run of the same day (2,455 s of wall time), on the same benches but for the decision bench, whose calibration now runs inside its measured transient (8.9 periods a run against 15.3, doc/design_notes.rst, Benches).
 
@@ -115,25 +115,25 @@ Not all of the difference is the decision bench. The benches whose decks did not
 
 | Configuration | Bench or fault | Runs | Core-seconds | Run of 08:05 |
 |---|---|---|---|---|
-| sim-typical | spec/model | 1 | 200 | 145 |
+| sim-typical | spec/model | 1 | 176 | 145 |
 | core | faults/missing_via | 1 | 1 | 1 |
-| core | spec/decision | 12 | 647 | 531 |
+| core | spec/decision | 12 | 555 | 531 |
 | nensign | faults/controller_counter | 1 | 2 | 2 |
-| nensign | faults/matrix_writer_band | 1 | 201 | 244 |
-| nensign | faults/swap_pn | 4 | 174 | 213 |
-| nensign | spec/controller | 1 | 2 | 3 |
-| nensign | spec/decision | 12 | 591 | 501 |
+| nensign | faults/matrix_writer_band | 1 | 174 | 244 |
+| nensign | faults/swap_pn | 4 | 158 | 213 |
+| nensign | spec/controller | 1 | 3 | 3 |
+| nensign | spec/decision | 12 | 582 | 501 |
 | nensign | spec/droop | 1 | 10 | 8 |
-| nensign | spec/flow | 1 | 154 | 118 |
-| nensign | spec/kickback | 2 | 684 | 558 |
-| nensign | spec/macro | 6 | 3369 | 3009 |
-| nensign | spec/mismatch | 30 | 2576 | 2526 |
-| nensign | spec/model | 1 | 338 | 274 |
-| nensign | spec/offset | 30 | 1567 | 602 |
-| nensign | spec/stress | 2 | 253 | 230 |
-| nensign | spec/switch | 1 | 413 | 341 |
-| nensign | spec/timeout | 4 | 213 | 176 |
-| nensign | spec/trip | 4 | 1949 | 1452 |
+| nensign | spec/flow | 1 | 125 | 118 |
+| nensign | spec/kickback | 2 | 566 | 558 |
+| nensign | spec/macro | 6 | 3214 | 3009 |
+| nensign | spec/mismatch | 30 | 2643 | 2526 |
+| nensign | spec/model | 1 | 313 | 274 |
+| nensign | spec/offset | 30 | 1568 | 602 |
+| nensign | spec/stress | 2 | 260 | 230 |
+| nensign | spec/switch | 1 | 318 | 341 |
+| nensign | spec/timeout | 4 | 170 | 176 |
+| nensign | spec/trip | 4 | 1468 | 1452 |
 | all | | 115 | 10935 | 16907 |
 
 ## Files
