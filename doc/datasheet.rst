@@ -6,11 +6,11 @@ Nensign is a charge-domain material-labeling macro for IHP SG13G2. Each clock it
 Operation
 ---------
 
-While CLK is low the node tops sit at VRST and the bottom plates at VCM. When CLK rises the tops float, the bottom plates of the weight units move to their band voltages, and each node pair separates by
+From the decision until CLK falls the node tops sit at VRST and the bottom plates at VCM. When CLK falls the tops float, the bottom plates of the weight units move to their band voltages, and each node pair separates by
 
    V(P) - V(N) = (a / 25) * sum_j w_j (VIN_j - VCM)
 
-where a is the node's attenuation (0.834 on the drawn core at typical). One unit of dot product (one weight times one volt) is therefore 33.4 mV between the nodes. The comparators fire on the same edge, each output sets a NAND latch through a minimum inverter, and an XOR of the two outputs tells that the comparator has decided. Once all four have decided, the nodes and comparators are reset for the rest of the cycle. A kit delay chain ends the hold if a comparator never decides.
+where a is the node's attenuation (0.834 on the drawn core at typical). One unit of dot product (one weight times one volt) is therefore 33.4 mV between the nodes. The comparators fire when CLK rises, each output sets a NAND latch through a minimum inverter, and an XOR of the two outputs tells that the comparator has decided. Once all four have decided, the nodes and comparators are reset until CLK falls. A kit delay chain ends the hold if a comparator never decides.
 
 FLAGt is high when the dot product of row t of the weight matrix with (VIN - VCM) is positive. There is no trim. Every error of the matrix, the switches and the comparators is left in the threshold.
 
@@ -56,7 +56,7 @@ Pins
    * - FLAG0 to FLAG3
      - output
      - logic
-     - flags, valid from CLK rise + 0.9 ns to the next CLK rise + 0.2 ns
+     - flags, valid from CLK rise + 0.9 ns to the next CLK rise + 0.2 ns. The flags of the first conversion after power-up are invalid, because its nodes have not been reset.
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V

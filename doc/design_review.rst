@@ -209,8 +209,8 @@ The comparator that takes its gain before the clock edge was reviewed from the l
    * - F21
      - The datasheet's operation text reverses the clock phases against the circuit and the pin table.
      - misleads an integrator about the input window
-     - The text follows the circuit, with a timing diagram drawn from a macro waveform.
-     - open. The datasheet's diagram against the macro bench's waveform.
+     - The text follows the circuit, and the pin tables say that the first conversion after power-up is invalid.
+     - text only; no bench compares it with the circuit, and no timing diagram is drawn.
    * - F22
      - A review deck: opening the first-stage tail after the stop loses the FP and FN difference at every corner, and a stage without a stop decides with the wrong sign at fast.
      - breaks the pre-integrating first stage

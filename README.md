@@ -79,7 +79,7 @@ The planted faults are caught: P and N swapped at the comparator of flag 2 in bo
 | TVT | input | VCM +/- 0.4 V | test voltage, stable in the same window as VIN |
 | TEST | input | logic | static, high selects test mode |
 | CLK | input | logic, 50 % duty | 200 MHz |
-| FLAG0 to FLAG3 | output | logic | flags, valid from CLK rise + 0.9 ns (0.875 ns measured worst, slow, drawn core, 2 mV between the nodes) to the next CLK rise + 0.2 ns (a flag first moves 0.268 ns after CLK at fast) |
+| FLAG0 to FLAG3 | output | logic | flags, valid from CLK rise + 0.9 ns (0.875 ns measured worst, slow, drawn core, 2 mV between the nodes) to the next CLK rise + 0.2 ns (a flag first moves 0.268 ns after CLK at fast). The flags of the first conversion after power-up are invalid, because its nodes have not been reset. |
 | VDD, VSS | supply | 1.08 to 1.32 V | |
 
 FLAGt is high when the dot product of row t of the weight matrix with (VIN - VCM) is positive. With TEST high the bands are held at VCM and the P node's test unit follows TVT, so the trip point TVT - VCM in volts is the flag's threshold error in units.
