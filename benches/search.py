@@ -117,16 +117,20 @@ def node_common_mode(matrix, vector, attenuation=0.77):
     return attenuation / (2 * weights.NODE_UNITS) * (np.abs(matrix) @ vector)
 
 
-def matrix_nodes(top):
-    """The nets on the matrix's P and N ports inside the top cell, read from its instance line."""
+def matrix_ports(top):
+    """The net on each port of the matrix inside the top cell, read from its instance line."""
     text = Path(top).read_text().replace("\n+", " ")
     ports = "B0 B1 B2 B3 B4 B5 B6 B7 T VCM P0 N0 P1 N1 P2 N2 P3 N3 VSS".split()
     for line in text.split("\n"):
         words = line.split()
         if words and words[0][0] in "xX" and words[-1].lower() == "matrix" and len(words) == len(ports) + 2:
-            nets = dict(zip(ports, words[1:-1]))
-            return {name: nets[name].lower() for name in ports if name[0] in "PN"}
+            return {name: net.lower() for name, net in zip(ports, words[1:-1])}
     raise SearchError(f"{top}: no instance of matrix with {len(ports)} ports")
+
+
+def matrix_nodes(top):
+    """The nets on the matrix's P and N ports inside the top cell."""
+    return {name: net for name, net in matrix_ports(top).items() if name[0] in "PN"}
 
 
 def add_top_option(parser):

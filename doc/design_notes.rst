@@ -46,6 +46,18 @@ The design therefore stays with the first-cut comparator, and the threshold rows
 Offset bench on the drawn comparator
    The offset bench measured the comparator's schematic, because the extracted core is flat and has no comparator subcircuit. It now places the whole core from the signoff netlist, with slice 0 on the measured node pair and slices 1 to 3 on node loads of their own with their band lines on VCM, and the core's own DONE ends the hold. A netlist without the core makes it fail. On the drawn core it reads sigma 0.354 units (11.7 mV) against 0.260 on the schematic, a mean of -4.88 mV over the 30 samples and -0.57 mV without mismatch, at an attenuation of 0.8236 (signoff sim, typical, 30 samples, 2026-12-24). The mean is printed by the project row comparator_offset_mean, held to the 0.3 mV of the offset budget. At this sigma the mean of 30 samples scatters by about 2.1 mV, so that row can only be judged once comparator_offset is met. A run takes about 45 s against 17 s, and the 30 samples 1,597 core-seconds, because 11 of them widen the +/-0.4-unit bracket.
 
+Plates left off VCM after a time-out
+   When the delay chain rather than the completion detect ended the hold, flags of 0.5 units read wrong in the next conversion at the slow corners. The recovery bench shows it: the whole macro with phase_gen's done input on VSS, so that the time-out ends every hold, on full-scale vectors each followed by one whose dot products sit 0.50 to 0.55 units from zero with the opposite signs. It read 94 of 96 flags at slow and 95 at slow_cold (signoff sim, drawn core, 2026-12-24). The node reset was not the cause: 0.26 ns after CLK fell the node pairs were within 3 mV. The bottom plates were. The time-out ends the hold 1.70 ns after the CLK pin at slow, against 1.41 to 1.45 ns when the comparators decide. EVAL fell 0.16 ns after CMP, through the hold cell's nor2, and VCMP waited one delay cell more. The VCM gates' booster then lifted its line past 1.3 V only 0.33 ns after CLK fell, while the nodes float 0.58 ns after it (RSTH through VRST + 0.5 V). Band lines still up to 0.38 V from VCM then moved the floating nodes on their way there. The bench prints this as the plate residue, the largest over flags and conversions of the weights' dot product with the band lines' distance from VCM at the float: 0.547 units at slow and 0.417 at slow_cold after a time-out. With the done input connected, the same vectors left 0.034 and 0.175 units (scratch copies of the bench deck).
+
+   Attempts, each on the recovery bench or a scratch copy of its deck at the slow corners:
+
+   1. VCMP from the hold without the delay cell: 96 of 96 flags at slow and slow_cold, but residues of 0.142 and 0.130 units after a time-out against 0.024 and 0.046 with the done input connected.
+   2. Booster and reset timing: a VCM booster with a 16 um precharge switch and a 12 um pass device left the plates 41 mV from VCM against 31 mV with attempt 1 alone, because the larger devices load the kick; the one-cell precharge window in gate_boost kicked every line before its precharge and left the plates up to 0.39 V off; the node reset taken through one more inverter from the clock floated the nodes 58 ps earlier, not later, which was not looked into further (scratch decks, slow).
+   3. EVAL and VCMP straight from the time-out, two gates ahead of the hold cell: residues of 0.021 and 0.025 units, but every way of taking the time-out moved it later at slow_cold, where it led the comparator's own resolution by 15 ps. With a second and2 on the clock and the chain's last cell it came 18 ps later and timeout_acted read 0 conversions; with the late input on the faster pin of both and2, 12 ps later and 4 conversions with 0.6 ps of lead; with the second and2 on late in place of the clock, 11 ps later and 2.8 ps of lead; and with expire itself driving the two gates through an and2_2, 28 ps later (timeout bench, slow_cold).
+   4. Kept: EVAL and VCMP from an inverter on the hold cell's holdb, and no delay cell in front of VCMP. The inverter's rise replaces the nor2's stacked pull-up, so the band select falls 0.13 ns sooner and the VCM line passes 1.3 V 0.32 ns sooner at slow, and the chain is loaded as before (timeout_lead_ns 0.0149 against 0.0151 ns, 4 of 4 acted, timeout bench, slow_cold). The switch bench's residual at slow_cold fell from 0.073 to 0.045 units. After a time-out the bench reads 96 of 96 at every corner, with residues of 0.027 units at slow, 0.036 at slow_cold, 0.022 at typical and 0.025 at fast. With the done input connected the same vectors leave 0.021 and 0.025 units at slow and slow_cold, against 0.034 and 0.175 before.
+
+   VCMP's booster still precharges its line only to VDD before the kick. At fast that line now passes 0.9 V 42 ps before the band select is below 0.1 V, against 33 ps after it before (scratch copy of the bench deck, fast), and the eight VIN pins give 0.151 pC a conversion at the end of the hold against 0.145 pC (scratch copy of the macro deck with the done input connected, fast, 18 conversions). CMP falls 5 to 10 ps later for the added load on holdb, which widens hold_margin, and decision_time, clk_to_flag and flag_hold moved by under 1 ps at slow and fast (decision bench, signoff sim).
+
 Revision
 --------
 

@@ -155,7 +155,7 @@ Findings on the first transistor cut
 Findings on the second revision
 -------------------------------
 
-The comparator that takes its gain before the clock edge was reviewed from the landed core, its extraction, a clean-clone CI run and runs at the corner crossings. Only F17 has its fix in the design so far. The others are open, with the covering test that their fix will bring.
+The comparator that takes its gain before the clock edge was reviewed from the landed core, its extraction, a clean-clone CI run and runs at the corner crossings. F17, F21 and F23 have their fixes in the design. The others are open, with the covering test that their fix will bring.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +216,8 @@ The comparator that takes its gain before the clock edge was reviewed from the l
      - breaks the pre-integrating first stage
      - Series switches on the pair's drains with precharged inner nodes, and a stop well above the release devices' threshold.
      - open. Three attempts on a scratch one-comparator deck at four corners (design notes, Second revision): series switches held the difference at typical, but the stop lands in the pair's triode region at VRST + 0.2 V and at slow_cold. No pre-integrating stage is in the core, so no test covers it.
+   * - F23
+     - Slow, time-out ends the hold: VCM gates boosted 0.33 ns after CLK falls, plates 0.38 V off VCM flip 0.5-unit flags.
+     - breaks function
+     - EVAL and VCMP from an inverter on holdb; no gap cell.
+     - recovery bench, slow and slow_cold

@@ -32,10 +32,15 @@ x6 expire clk wait3 VDD VSS sg13g2_and2_1
 * break-before-make gaps
 x7 late clk VDD VSS sg13g2_dlygate4sd2_1
 x8 lategap late VDD VSS sg13g2_dlygate4sd1_1
-x9 holdgap hold VDD VSS sg13g2_dlygate4sd1_1
 
 * reset, evaluation and reference phases
+* The band select and VCMP take the hold from an inverter on holdb, which rises about 0.12 ns
+* sooner than the hold cell's nor2 at slow; at the clear, late and lategap have already fallen.
+* VCMP's booster first only precharges the vcm gates' line to vdd and kicks it one delay cell
+* later, after the band select has fallen, so no further gap is needed, and the plates reach
+* vcm before the nodes float even when the time-out ends the hold at slow.
+x21 holdx holdb VDD VSS sg13g2_inv_1
 x18 RST holdb clkb VDD VSS sg13g2_nor2_2
-x19 EVAL hold lategap VDD VSS sg13g2_nand2_1
-x20 VCMP holdgap late VDD VSS sg13g2_and2_1
+x19 EVAL holdx lategap VDD VSS sg13g2_nand2_1
+x20 VCMP holdx late VDD VSS sg13g2_and2_1
 .ends phase_gen
