@@ -79,6 +79,30 @@ def set_parameters(circuit, environment):
     return re.sub(r"(?m)^\.param (\w+)\s*=\s*(\S+)$", replace, circuit)
 
 
+def read_lines(records):
+    """Control lines that count the flags correct over conversions first to last, on a linearized grid.
+
+    A flag is right when it reads the expected level at rise + 0.9 ns and at the next rise + 0.15 ns,
+    and each conversion with a wrong flag is recorded as a miss.
+    """
+    lines = ["let correct = 0",
+             "let k = first",
+             "while k le last",
+             "  let early = floor(((k + 1)*period + 0.9n)/grid + 0.5)",
+             "  let late = floor(((k + 2)*period + 0.15n)/grid + 0.5)"]
+    for name, probe, level in (("expected", "expect", "0.5"), ("read_early", "flag", "supply/2"), ("read_late", "flag", "supply/2")):
+        instant = "late" if name == "read_late" else "early"
+        lines.append(f"  let {name} = vector({FLAGS})")
+        lines += [f"  let {name}[{flag}] = v({probe}{flag})[{instant}] gt {level}" for flag in range(FLAGS)]
+    return lines + ["  let right = (1 - abs(read_early - expected))*(1 - abs(read_late - expected))",
+                    "  let correct = correct + 4*mean(right)",
+                    "  if mean(right) lt 1",
+                    f'    echo "missed $&k $&read_early $&read_late $&expected" >> {records}',
+                    "  end",
+                    "  let k = k + 1",
+                    "end"]
+
+
 def control(groups, records):
     """The control block: flags at both reads, each supply's charge and the input pins' charge."""
     supplies = [f"charge_{group}" for group in groups]
@@ -99,24 +123,9 @@ def control(groups, records):
     lines += [f"let charge_in{band} = -integ(i(vvin{band}))" for band in range(BANDS)]
     lines += ["linearize " + " ".join(flags + supplies + inputs),
               "",
-              "* CLK rise n is at (n + 1) tclk and decides vector n, whose flags are read at rise + 0.9 ns and at the next rise + 0.15 ns",
-              "let correct = 0",
-              "let k = first",
-              "while k le last",
-              "  let early = floor(((k + 1)*period + 0.9n)/grid + 0.5)",
-              "  let late = floor(((k + 2)*period + 0.15n)/grid + 0.5)"]
-    for name, probe, level in (("expected", "expect", "0.5"), ("read_early", "flag", "supply/2"), ("read_late", "flag", "supply/2")):
-        instant = "late" if name == "read_late" else "early"
-        lines.append(f"  let {name} = vector({FLAGS})")
-        lines += [f"  let {name}[{flag}] = v({probe}{flag})[{instant}] gt {level}" for flag in range(FLAGS)]
-    lines += ["  let right = (1 - abs(read_early - expected))*(1 - abs(read_late - expected))",
-              "  let correct = correct + 4*mean(right)",
-              "  if mean(right) lt 1",
-              f'    echo "missed $&k $&read_early $&read_late $&expected" >> {records}',
-              "  end",
-              "  let k = k + 1",
-              "end",
-              "",
+              "* CLK rise n is at (n + 1) tclk and decides vector n, whose flags are read at rise + 0.9 ns and at the next rise + 0.15 ns"]
+    lines += read_lines(records)
+    lines += ["",
               "* supply charges over the settled conversions, rise 2 to rise 66",
               "let conversions = last - first + 1",
               "let begin = floor((first + 1)*period/grid + 0.5)",
@@ -159,6 +168,18 @@ def deck(paths, groups, split_top, records, environment):
                       ".end"]) + "\n"
 
 
+def miss_record(words):
+    """(vector, flags read early, flags read late, flags expected) from the words of a missed record."""
+    bits = [int(float(word)) for word in words[2:]]
+    return int(float(words[1])), bits[:FLAGS], bits[FLAGS:2 * FLAGS], bits[2 * FLAGS:]
+
+
+def wrong_flags(misses):
+    """Flags wrong at either read over the missed records."""
+    return sum(early[flag] != expected[flag] or late[flag] != expected[flag]
+               for _, early, late, expected in misses for flag in range(FLAGS))
+
+
 def figures(text, groups):
     """Flags correct, VDD power, input charge and each group's energy from the record file's text.
 
@@ -182,8 +203,7 @@ def figures(text, groups):
             elif words[0] == "supply" and len(words) == 3:
                 charges[words[1]] = float(words[2])
             elif words[0] == "missed" and len(words) == 2 + 3 * FLAGS:
-                bits = [int(float(word)) for word in words[2:]]
-                misses.append((int(float(words[1])), bits[:FLAGS], bits[FLAGS:2 * FLAGS], bits[2 * FLAGS:]))
+                misses.append(miss_record(words))
             else:
                 raise ValueError
         except ValueError:
@@ -197,8 +217,7 @@ def figures(text, groups):
     if missing:
         raise MacroError("no charge recorded for " + ", ".join(missing))
     conversions = found["conversions"]
-    wrong = sum(early[flag] != expected[flag] or late[flag] != expected[flag]
-                for _, early, late, expected in misses for flag in range(FLAGS))
+    wrong = wrong_flags(misses)
     if found["correct"] != FLAGS * conversions - wrong:
         raise MacroError(f"{found['correct']:g} flags correct of {FLAGS * conversions}, but the miss records hold {wrong} wrong flags")
 

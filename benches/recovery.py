@@ -8,12 +8,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import macro  # noqa: E402
 import make_stimulus  # noqa: E402
 import make_vectors  # noqa: E402
 import search  # noqa: E402
 
 VECTORS = ROOT / "tests" / "cases" / "recovery_vectors.csv"
-FLAGS = 4
+FLAGS = macro.FLAGS
 GRID = "10p"
 # the nodes float once RSTH falls through VRST + 0.5 V, about where the reset switches stop
 # conducting at the slow corners
@@ -80,24 +81,9 @@ def control(conversions, ports, matrix, records):
               "let hold_ns = longest*1e9",
               f'echo "hold $&hold_ns" >> {records}',
               f'echo "residue $&residue" >> {records}',
-              "linearize " + " ".join(flags),
-              "let correct = 0",
-              "let k = first",
-              "while k le last",
-              "  let early = floor(((k + 1)*period + 0.9n)/grid + 0.5)",
-              "  let late = floor(((k + 2)*period + 0.15n)/grid + 0.5)"]
-    for name, probe, level in (("expected", "expect", "0.5"), ("read_early", "flag", "supply/2"), ("read_late", "flag", "supply/2")):
-        instant = "late" if name == "read_late" else "early"
-        lines.append(f"  let {name} = vector({FLAGS})")
-        lines += [f"  let {name}[{flag}] = v({probe}{flag})[{instant}] gt {level}" for flag in range(FLAGS)]
-    lines += ["  let right = (1 - abs(read_early - expected))*(1 - abs(read_late - expected))",
-              "  let correct = correct + 4*mean(right)",
-              "  if mean(right) lt 1",
-              f'    echo "missed $&k $&read_early $&read_late $&expected" >> {records}',
-              "  end",
-              "  let k = k + 1",
-              "end",
-              "let conversions = last - first + 1",
+              "linearize " + " ".join(flags)]
+    lines += macro.read_lines(records)
+    lines += ["let conversions = last - first + 1",
               f'echo "conversions $&conversions" >> {records}',
               f'echo "correct $&correct" >> {records}']
     return lines
@@ -137,8 +123,7 @@ def figures(text, conversions):
             if words[0] in ("conversions", "correct", "hold", "residue") and len(words) == 2:
                 found[words[0]] = float(words[1])
             elif words[0] == "missed" and len(words) == 2 + 3 * FLAGS:
-                bits = [int(float(word)) for word in words[2:]]
-                misses.append((int(float(words[1])), bits[:FLAGS], bits[FLAGS:2 * FLAGS], bits[2 * FLAGS:]))
+                misses.append(macro.miss_record(words))
             else:
                 raise ValueError
         except ValueError:
@@ -148,8 +133,7 @@ def figures(text, conversions):
         raise RecoveryError("the records give no " + ", ".join(absent))
     if found["conversions"] != conversions - make_vectors.WARMUP:
         raise RecoveryError(f"{found['conversions']:g} conversions recorded of {conversions - make_vectors.WARMUP}")
-    wrong = sum(early[flag] != expected[flag] or late[flag] != expected[flag]
-                for _, early, late, expected in misses for flag in range(FLAGS))
+    wrong = macro.wrong_flags(misses)
     if found["correct"] != FLAGS * found["conversions"] - wrong:
         raise RecoveryError(f"{found['correct']:g} flags correct, but the miss records hold {wrong} wrong flags")
     return found, misses

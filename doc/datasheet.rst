@@ -107,7 +107,7 @@ The matrix writer rejects a weight out of range and a node over 12 units.
 Performance
 -----------
 
-Every row of the specification, with its figure, the view that gave it and its run. "Drawn core" means the core's extraction with the rest of the macro as schematic and estimated wire loads. "sim" marks a `signoff sim` run of one bench at one corner, and "CI" the `.ci/run` run, both of 2026-12-23.
+Every row of the specification, with its figure, the view that gave it and its run. "Drawn core" means the core's extraction with the rest of the macro as schematic and estimated wire loads. "sim" marks a `signoff sim` run of one bench at one corner, and "CI" the `.ci/run` run, both of 2026-12-23 where no other date is given. The rows without a date read the same in the CI run of 2026-12-25, on the phase_gen that takes the band select and VCMP from an inverter on holdb.
 
 .. list-table::
    :header-rows: 1
@@ -132,27 +132,27 @@ Every row of the specification, with its figure, the view that gave it and its r
      - met
    * - threshold error, 3 sigma, 30 samples
      - at most 0.25 units
-     - 1.34, 1.46, 1.57, 1.41 units (flags 0 to 3)
+     - 1.53, 1.32, 1.30, 1.18 units (flags 0 to 3)
      - typical
-     - drawn core, CI
+     - drawn core, CI of 2026-12-25
      - missed
    * - test-mode trip against normal-mode threshold
      - at most 0.05 units
-     - 0.01, 0.00, 0.00, 0.00 units
+     - 0.00, 0.00, 0.00, 0.00 units
      - typical
-     - drawn core, CI
+     - drawn core, CI of 2026-12-25
      - met
    * - VDD power at 200 MS/s
      - at most 0.8 mW
-     - 0.998 mW
+     - 0.995 mW
      - typical
-     - drawn core, CI
+     - drawn core, CI of 2026-12-25
      - missed
    * - input-pin charge
      - reported
-     - 0.500 pC a conversion
+     - 0.429 pC a conversion
      - typical
-     - drawn core, CI
+     - drawn core, CI of 2026-12-25
      - reported
    * - model against transistors, each flag's threshold
      - at most 0.03 units
@@ -162,9 +162,9 @@ Every row of the specification, with its figure, the view that gave it and its r
      - met
    * - all flags correct at 250 MS/s (stretch)
      - 256
-     - 199, 195 (256 at typical and fast, sim of 2026-12-23)
+     - 250, 243 (256 at fast, sim of 2026-12-25)
      - slow, slow_cold
-     - drawn core, CI of 2026-12-24
+     - drawn core, CI of 2026-12-25
      - missed at slow and slow_cold
    * - threshold error, 3 sigma (stretch)
      - at most 0.15 units
@@ -173,7 +173,7 @@ Every row of the specification, with its figure, the view that gave it and its r
      - drawn core, CI
      - missed
 
-The threshold and power rows are open with three recorded attempts each in doc/design_notes.rst. The threshold spread is set by the comparator's second stage and latch, and the drawn core adds the coupling of the first stage's output wires. signoff/pending lists every open row with its best figure and reason.
+The threshold and power rows are open with three recorded attempts each in doc/design_notes.rst. The threshold spread is set by the comparator's second stage and latch, and the drawn core adds the coupling of the first stage's output wires. The 30 samples' draws follow the netlist's devices in order, so a change anywhere in the netlist gives every sample other draws, and the four 3-sigma figures have read 1.18 to 1.58 units on three such draw sets. signoff/pending lists every open row with its best figure and reason.
 
 .. image:: decision_time.png
 
@@ -182,7 +182,7 @@ The threshold and power rows are open with three recorded attempts each in doc/d
 Energy
 ------
 
-VDD energy a conversion by block, from the macro bench, which puts every block group of the top cell on a supply of its own and takes the power row from the same run (typical, 64 reference vectors, drawn core, signoff sim of 2026-12-24):
+VDD energy a conversion by block, from the macro bench, which puts every block group of the top cell on a supply of its own and takes the power row from the same run (typical, 64 reference vectors, drawn core, CI run of 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -196,13 +196,13 @@ VDD energy a conversion by block, from the macro bench, which puts every block g
    * - band and test line boosters
      - 0.41
    * - bootstrapped band gates
-     - 0.40
+     - 0.39
    * - test_mux
      - 0.26
    * - phase_gen
-     - 0.90
+     - 0.88
    * - total
-     - 4.99 (0.998 mW at 200 MS/s)
+     - 4.98 (0.995 mW at 200 MS/s)
 
 Corners
 -------
@@ -212,7 +212,7 @@ The signed-off corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, w
 Reference impedance
 -------------------
 
-VCM and VRST are driven in every bench by DC sources through 20 ohm. doc/reference_sweep.rst records a sweep of each source's resistance on the macro bench at 200 MS/s, at typical and slow, the other source staying at 20 ohm (`make reference-sweep` in two passes, 10 runs, 2026-12-23, drawn core).
+VCM and VRST are driven in every bench by DC sources through 20 ohm. doc/reference_sweep.rst records a sweep of each source's resistance on the macro bench at 200 MS/s, at typical and slow, the other source staying at 20 ohm (`make reference-sweep` in two passes, 10 runs, 2026-12-23, drawn core). It was not run again after phase_gen's change of 2026-12-25, which returns the plates to VCM earlier in the reset.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ VCM must therefore be driven from at most 1000 ohm, and VRST from at most 5000 o
 Clock rate
 ----------
 
-doc/rate_sweep.rst records the macro on the 64 reference vectors from 150 to 300 MS/s at typical and at ss with bcs passives at 125 C, the slowest crossing (`make rate-sweep`, 2026-12-23, drawn core). At typical every flag is correct up to 300 MS/s. At ss with bcs passives at 125 C every flag is correct up to 200 MS/s, and 240, 201, 235 and 183 of 256 are correct at 225, 250, 275 and 300 MS/s. Most of those misses read the same wrong value at CLK + 0.9 ns and at the next CLK + 0.15 ns, so they are wrong decisions rather than late flags. VDD power grows with the rate from 0.751 mW at 150 MS/s to 1.488 mW at 300 MS/s at typical, about 4.97 pJ a conversion.
+doc/rate_sweep.rst records the macro on the 64 reference vectors from 150 to 300 MS/s at typical and at ss with bcs passives at 125 C, the slowest crossing (macro_sweep.py with four runs at a time, 2026-12-25, drawn core). At typical every flag is correct up to 300 MS/s. At ss with bcs passives at 125 C every flag is correct up to 225 MS/s, and 249, 234 and 172 of 256 are correct at 250, 275 and 300 MS/s. Most of those misses read the same wrong value at CLK + 0.9 ns and at the next CLK + 0.15 ns, so they are wrong decisions rather than late flags. VDD power grows with the rate from 0.748 mW at 150 MS/s to 1.484 mW at 300 MS/s at typical, about 4.96 pJ a conversion.
 
 .. image:: rate_sweep.png
 

@@ -56,6 +56,8 @@ Plates left off VCM after a time-out
    3. EVAL and VCMP straight from the time-out, two gates ahead of the hold cell: residues of 0.021 and 0.025 units, but every way of taking the time-out moved it later at slow_cold, where it led the comparator's own resolution by 15 ps. With a second and2 on the clock and the chain's last cell it came 18 ps later and timeout_acted read 0 conversions; with the late input on the faster pin of both and2, 12 ps later and 4 conversions with 0.6 ps of lead; with the second and2 on late in place of the clock, 11 ps later and 2.8 ps of lead; and with expire itself driving the two gates through an and2_2, 28 ps later (timeout bench, slow_cold).
    4. Kept: EVAL and VCMP from an inverter on the hold cell's holdb, and no delay cell in front of VCMP. The inverter's rise replaces the nor2's stacked pull-up, so the band select falls 0.13 ns sooner and the VCM line passes 1.3 V 0.32 ns sooner at slow, and the chain is loaded as before (timeout_lead_ns 0.0149 against 0.0151 ns, 4 of 4 acted, timeout bench, slow_cold). The switch bench's residual at slow_cold fell from 0.073 to 0.045 units. After a time-out the bench reads 96 of 96 at every corner, with residues of 0.027 units at slow, 0.036 at slow_cold, 0.022 at typical and 0.025 at fast. With the done input connected the same vectors leave 0.021 and 0.025 units at slow and slow_cold, against 0.034 and 0.175 before.
 
+   In the CI run of 2026-12-25 the recovery bench read 96 of 96 at slow and slow_cold with residues of 0.027 and 0.036 units, function_250 250 and 243 flags at slow and slow_cold against 199 and 195, and power 0.995 mW against 0.998. The threshold rows read 1.53, 1.32, 1.30 and 1.18 units against 1.34, 1.46, 1.57 and 1.41, and comparator_offset 0.465 against 0.354 units. The samples' draws follow the netlist's devices in order, so removing a delay cell and adding an inverter in phase_gen gives every sample other draws. One unconnected inv_1 added to the old phase_gen moved the figures to 1.41, 1.36, 1.58 and 1.30 units and 0.601 units. The new phase_gen with its old delay cell left unconnected has the same devices in the same order, and it read 1.414, 1.357, 1.578 and 1.295 units against 1.414, 1.357, 1.578 and 1.296, with 119 of 120 sample thresholds equal and one a search step apart, and comparator_offset 0.602 against 0.601 units (mismatch and offset benches, signoff sim, typical, 30 samples). The change therefore moves neither row, and the CI figures differ from the day before by the draws alone.
+
    VCMP's booster still precharges its line only to VDD before the kick. At fast that line now passes 0.9 V 42 ps before the band select is below 0.1 V, against 33 ps after it before (scratch copy of the bench deck, fast), and the eight VIN pins give 0.151 pC a conversion at the end of the hold against 0.145 pC (scratch copy of the macro deck with the done input connected, fast, 18 conversions). CMP falls 5 to 10 ps later for the added load on holdb, which widens hold_margin, and decision_time, clk_to_flag and flag_hold moved by under 1 ps at slow and fast (decision bench, signoff sim).
 
 Revision
@@ -115,7 +117,7 @@ CMP path and the hold cell
    With the CLK pin straight into the CMP nand, CMP still followed the pin by 0.23 ns, an and4 join took 0.35 ns after the detect and the time-out won the race (CLK to flag 0.975 ns at slow). Two nand2_2 in parallel into an inv_8 for CMP, a nand2_2 and buf_8 of its own for CMPB, nand2 pairs and a nor2_2 for the join and a nor3_2 hold cell gave 0.873 ns at slow on the schematic. At slow_cold the time-out then came 3 ps before done, so one more delay cell was added to it.
 
 Equalizing reset and the booster delay
-   One 2 to 10 um equalizer a flag with 4 to 20 um common-mode switches was tried on a scratch reset bench (eight nodes of 25 units, bands behind 500 ohm, VRST behind 20 ohm). The common-mode time constant does not fall below about 0.30 ns at slow, because the band lines and the shared VRST source set it, so the switches were cut from 2 x 8 um to one 8 um a node, with a 4 um equalizer. The reset line costs 0.59 pJ a conversion against 1.02 pJ (energy bench, typical, drawn core). The boosted line conducts only from about 0.7 ns after RST rises, because the booster precharges its line before the kick, and a shorter precharge left the line at 0.42 V (scratch booster deck, slow_cold). At 250 MS/s and slow this leaves about 0.4 ns of reset, so function_250 stays short there.
+   One 2 to 10 um equalizer a flag with 4 to 20 um common-mode switches was tried on a scratch reset bench (eight nodes of 25 units, bands behind 500 ohm, VRST behind 20 ohm). The common-mode time constant does not fall below about 0.30 ns at slow, because the band lines and the shared VRST source set it, so the switches were cut from 2 x 8 um to one 8 um a node, with a 4 um equalizer. The reset line costs 0.59 pJ a conversion against 1.02 pJ (energy bench, typical, drawn core). The boosted line conducts only from about 0.7 ns after RST rises, because the booster precharges its line before the kick, and a shorter precharge left the line at 0.42 V (scratch booster deck, slow_cold). At 250 MS/s and slow this left about 0.4 ns of reset, and function_250 read 199 and 195 flags at slow and slow_cold (CI run of 2026-12-24). With the band select and VCMP taken earlier (Second revision, Plates left off VCM after a time-out) it reads 250 and 243 (CI run of 2026-12-25), and stays short there.
 
 Falling flag late on the drawn core
    The NAND latch set its flag pin in one stage, but a reset took two, and the second was the stacked pull-down of the nand2_2 on the pin's 20 fF load and its wire. At slow, 2 mV, dcm -0.2 the comparator outputs crossed VDD/2 0.42 ns after CMP, the inverters took 0.12 ns, a set reached the pin 0.12 ns later and a reset 0.26 ns later, so CLK to flag read 1.018 ns, and function_corners read 231 of 256 at slow because the same late falls came after CLK + 0.9 ns (drawn core, CI run of 2026-12-23). The schematic core gave 0.842 ns, and the extracted wire loads of the outputs, the latch and CMP account for the rest. Two nand2_2 in parallel on the pin gained 34 ps, a buffer behind an internal latch node added about 0.1 ns to the set path, and wider second-stage devices gained under 30 ps (scratch copies of the decision deck, slow, schematic core with the extracted wire loads added by hand). The latch is now cleared early in every conversion instead: a nand2b in each slice holds the latch's third reset input low from the rise of CMP until that slice's detect goes high, and a set wins over it. A flag that has to fall does so about 0.6 ns after CLK at slow, and only a rising flag waits for the decision. CLK to flag became 0.875 ns at slow (dcm -0.2) and the macro read 256 of 256 at slow (drawn core, signoff sim runs of 2026-12-23). The flag now moves earlier in each conversion, 0.268 ns after CLK at fast, and the flag_hold row holds that to the 0.2 ns that the pin table gives the flag's reader.

@@ -17,34 +17,35 @@ Each comparator output drives one minimum inverter, and the inverters set a NAND
 
 ## Results
 
-The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-24 started at 08:05 UTC (`.ci/run` in a fresh clone with an empty HOME on 8 cores: exit 0, 190 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and the three planted faults of that configuration caught, 1,617 s of wall time). Every figure of signoff/nensign.toml came out the same as in the two earlier CI runs of that day (2,455 s and, at 07:32 UTC before the decision bench's check of its calibration stops, 1,563 s), the first of which ran the decision bench before its calibration moved into the measured transient, and every figure that the first run shares with the CI run of 2026-12-23 came out the same, except test_trip for flag 0 (0.00 units against 0.01, one step of its search), function_250 at slow_cold (195 flags against 196, after the macro bench moved to one supply a block) and the stress rows, whose bench now runs full-scale reversals. Figures marked "sim" come from `signoff sim` runs of the same design (one bench at one corner a run), and the CI run gave the same values where it ran the same bench and corner. Figures marked "before" are from the CI run of 2026-12-23 before the early clear. "Schematic core" marks a figure with the core's schematic, run the same day.
+The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-25 started at 01:00 UTC on commit 1a6f09a (`.ci/run` in a fresh clone with an empty HOME on 8 cores: exit 0, 199 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and the three planted faults of that configuration caught, 2,233 s of wall time). That commit takes the band select and VCMP from an inverter on the hold cell's holdb and drops the delay cell in front of VCMP (doc/design_notes.rst, Plates left off VCM after a time-out). Figures marked "CI of 12-24" come from the CI run of 2026-12-24 started at 15:09 UTC on the design before that change. Figures marked "sim" come from `signoff sim` runs of one bench at one corner, of the design named beside them. "Schematic core" marks a figure with the core's schematic, run on 2026-12-23.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | function_typical, flags correct at 200 MS/s | at least 256 | 256 (CI) | typical | met |
-| function_corners, flags correct at 200 MS/s | at least 256 | 256 at every corner (CI) | typical, slow, slow_cold, fast | met (231 at slow before) |
+| function_corners, flags correct at 200 MS/s | at least 256 | 256 at every corner (CI) | typical, slow, slow_cold, fast | met (231 at slow on 2026-12-23, before the early latch clear) |
 | decision_time, CMP to latched flag with 2 mV | at most 0.9 ns | 0.675 ns (dcm = -0.2, CI) | slow | met |
-| clk_to_flag, CLK pin to latched flag with 2 mV (project row) | at most 0.9 ns | 0.875 ns (dcm = -0.2, CI) | slow | met (1.018 ns before) |
+| clk_to_flag, CLK pin to latched flag with 2 mV (project row) | at most 0.9 ns | 0.875 ns (dcm = -0.2, CI) | slow | met (1.018 ns on 2026-12-23, before the early latch clear) |
 | flag_hold, CLK pin to the first move of a flag (project row) | at least 0.2 ns | 0.268 ns (CI) | fast | met |
-| hold_margin, flag latched to the fall of CMP (project row) | at least 0 | 0.283 ns (CI) | fast | met |
+| hold_margin, flag latched to the fall of CMP (project row) | at least 0 | 0.287 ns (CI) | fast | met (0.283 ns, CI of 12-24) |
 | timeout_others, other flags with one comparator balanced (project row) | at least 12 | 12 at every corner (CI) | typical, slow, slow_cold, fast | met |
 | timeout_acted, conversions ended by the time-out (project row) | at least 4 | 4 (CI) | slow_cold | met |
-| threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.34, 1.46, 1.57, 1.41 (CI) | typical | missed, pending (1.40, 1.18, 1.25, 1.08 before; 0.77, 0.71, 0.73, 0.69 with the schematic core) |
-| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.354 units, 11.7 mV (CI of 15:09, comparator 0 of the drawn core) | typical | missed, pending (0.260 when the bench measured the comparator's schematic, CI of 08:05) |
-| comparator_offset_mean, mean of the same samples (project row) | +/- 0.3 mV | -4.88 mV (CI of 15:09; -0.57 mV without mismatch, sim) | typical | missed, pending |
-| test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.00 for every flag (CI; 0.01 for flag 0 on 2026-12-23) | typical | met |
-| test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 1.0000 to 1.0001 (CI) | typical | met |
-| power, VDD at 200 MS/s | at most 0.8 mW | 0.998 mW (CI) | typical | missed, pending (0.948 mW before; 0.847 mW with the schematic core) |
-| input_charge, from the eight VIN pins | reported | 0.500 pC a conversion (CI) | typical | reported |
-| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 199, 195 (CI) | slow, slow_cold | missed (256 at typical and fast in the sim runs of 2026-12-23) |
+| timeout_recovery, flags correct with every hold ended by the time-out, full-scale vectors each followed by one 0.50 to 0.55 units from zero (project row) | at least 96 | 96, 96 (CI); plate residue at the float 0.027, 0.036 units (CI) | slow, slow_cold | met (94, 95 and 0.547, 0.417 units on the design of 12-24, sim) |
+| threshold_3sigma_flag0 to flag3, mean +/- 3 sigma of 30 samples | +/- 0.25 units | 1.53, 1.32, 1.30, 1.18 (CI) | typical | missed, pending (1.34, 1.46, 1.57, 1.41, CI of 12-24, on other mismatch draws; with the same draws the change of phase_gen moves no figure, sim; 0.77, 0.71, 0.73, 0.69 with the schematic core) |
+| comparator_offset, one comparator's sigma (project row) | at most 0.057 units | 0.465 units, 15.3 mV (CI, comparator 0 of the drawn core) | typical | missed, pending (0.354 units, CI of 12-24, on other mismatch draws; with the same draws the change of phase_gen moves it by 0.0002 units, sim) |
+| comparator_offset_mean, mean of the same samples (project row) | +/- 0.3 mV | -4.92 mV (CI; -4.88 mV, CI of 12-24; -0.57 mV without mismatch on the design of 12-24, sim) | typical | missed, pending |
+| test_trip, test-mode trip against normal-mode threshold | at most 0.05 units | 0.00 for every flag (CI) | typical | met |
+| test_gain, test path against a band unit (project row) | 0.98 to 1.02 | 0.9999 to 1.0000 (CI) | typical | met |
+| power, VDD at 200 MS/s | at most 0.8 mW | 0.995 mW (CI) | typical | missed, pending (0.998 mW, CI of 12-24; 0.847 mW with the schematic core) |
+| input_charge, from the eight VIN pins | reported | 0.429 pC a conversion (CI) | typical | reported (0.500 pC, CI of 12-24) |
+| function_250, flags correct at 250 MS/s (stretch) | at least 256 | 250, 243 (CI) | slow, slow_cold | missed (199, 195, CI of 12-24; 256 at fast, sim of 1a6f09a) |
 | threshold stretch rows | +/- 0.15 units | as above | typical | missed |
-| switch_ron, band switch R_on from 0.2 to 1.0 V | at most 500 ohm | 318 ohm (CI) | slow_cold | met |
-| switch_residual, band residual after a full-scale vector | reported | 0.073 units (CI) | slow_cold | reported |
-| t_line_mv, test line off VCM during evaluation, 0.4 V on every band | printed by the switch bench | 54.8 mV (spike at the start of evaluation) | slow_cold | printed, no row |
+| switch_ron, band switch R_on from 0.2 to 1.0 V | at most 500 ohm | 317 ohm (CI) | slow_cold | met |
+| switch_residual, band residual after a full-scale vector | reported | 0.045 units (CI) | slow_cold | reported (0.073 units, CI of 12-24) |
+| t_line_mv, test line off VCM during evaluation, 0.4 V on every band | printed by the switch bench | 55.0 mV (spike at the start of evaluation, CI) | slow_cold | printed, no row |
 | kickback_normal, kickback_test, k per unit of weight imbalance | +/- 0.0025 | 0.0020, 0.0018 (CI) | typical | met |
 | float_droop, differential droop over 2.5 ns | +/- 0.3 mV | 0.0005 mV (CI) | slow | met |
-| stress_vgs, stress_vgd, gate stress on boosted nets, full-scale reversals (project rows) | at most 1.65 V | 1.574 V, 1.572 V (test line switch, CI) | fast | met (1.499 V, 1.490 V on the first reference vectors) |
-| stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.251 V, 1.250 V (CI) | ff, 1.08 V, 125 C | met (1.171 V, 1.178 V on the first reference vectors) |
+| stress_vgs, stress_vgd, gate stress on boosted nets, full-scale reversals (project rows) | at most 1.65 V | 1.575 V, 1.572 V (test line switch, CI) | fast | met |
+| stress_vgs_hot_low, stress_vgd_hot_low (project rows) | at most 1.65 V | 1.250 V, 1.249 V (CI) | ff, 1.08 V, 125 C | met |
 | core DRC and LVS (signoff/core.toml) | zero errors, match | 0, match | | met |
 | core area (signoff/core.toml) | | 96.0 x 54.2 um, 5201 um2 | | |
 | model_agreement, model against transistors, each flag's threshold | at most 0.03 units | 0.010 units (model bench, CI) | typical | met |
@@ -53,17 +54,17 @@ The core is drawn (make layout) and every bench of signoff/nensign.toml simulate
 | flow_slack, worst setup and hold slack of the routed controller with a 5 % derate | at least 0 | 0.180 ns, hold at slow (CI) | slow and fast | met |
 | flow_routed, route violations | 0 | 0 (CI) | | met |
 
-VDD energy a conversion, by block, printed by the macro bench with every block group of the top cell on a supply of its own (typical, drawn core, both CI runs of 2026-12-24, the same to the last digit shown as the separate energy run of 2026-12-23):
+VDD energy a conversion, by block, printed by the macro bench with every block group of the top cell on a supply of its own (typical, drawn core, CI):
 
 | Block | pJ |
 |---|---|
 | core: comparators, latches and completion detect | 2.44 |
 | reset line booster | 0.59 |
 | band and test line boosters | 0.41 |
-| bootstrapped band gates | 0.40 |
+| bootstrapped band gates | 0.39 |
 | test_mux | 0.26 |
-| phase_gen | 0.90 |
-| total | 4.99 (0.998 mW) |
+| phase_gen | 0.88 (0.90, CI of 12-24) |
+| total | 4.98 (0.995 mW) |
 
 The planted faults are caught: P and N swapped at the comparator of flag 2 in both the schematic and the drawn core (timeout_others, 8 of 12 flags at fast, and decision_time reads 2.5 ns), and a missing via at one input device's gate (LVS of signoff/core.toml). Two more faults were caught by the model and controller benches in copies of the tree while they were built: one weight unit of flag 0 written on band 4 in place of band 3 moves the transistor threshold and not the model's (threshold_gap_units 0.070), and a conversion counter that ends at 255 gives 24 failures on the controller bench. The width fault of one comparator input device is not built, because the threshold rows it is aimed at are open. The datasheet is doc/datasheet.rst, and the recorded clock-rate sweep is doc/rate_sweep.rst. The corner crossings are in doc/design_notes.rst, the open rows with their best figures and reasons in signoff/pending, and the design failures met in doc/design_notes.rst.
 
@@ -107,34 +108,33 @@ CI runs `.ci/run`, which installs what it uses and runs `make test`.
 
 ## CI time
 
-The latest CI run, of 2026-12-24 started at 15:09 UTC on a clean clone on 8 cores, exited 0 (194 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and 3 of 3 faults caught) and took 1,664 s of wall time and 12,306 core-seconds, against the aims of 1,800 s and about 12,000 (about 6,150 s on 2 cores of this machine's speed). Its table is below beside the run of 08:05. The offset bench now simulates the whole drawn core, 1,568 core-seconds against 602, which is most of the increase. The run before it, at 14:28 on the same commit but for the design notes, shared the machine with a signoff run of the core's layout and took 1,820 s and 13,342 core-seconds. Every failing row read the same in both runs (threshold rows 1.34, 1.46, 1.57 and 1.41 units, power 0.998 mW, comparator_offset 0.354 units, comparator_offset_mean -4.88 mV), and the other figures were not compared one by one.
+The latest CI run, of 2026-12-25 started at 01:00 UTC on commit 1a6f09a on a clean clone on 8 cores with nothing else of this project running, exited 0 (199 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and 3 of 3 faults caught) and took 2,233 s of wall time (`ci: wall time` in its log) and 14,946 core-seconds, against the aims of 1,800 s and about 12,000. At that speed a 2-core machine would need about 7,470 s, over CI's limit of 7,200 s, so ci_time is back on the pending list. The recovery bench is new and takes 484 core-seconds. The rest took 14,462 against 12,306 in the CI run of 2026-12-24 at 15:09. The controller's flow, which simulates nothing of the macro, took 154 core-seconds against 125, and benches whose decks and run counts did not change, and whose circuit differs only by phase_gen's two gates, took 7 to 17 % more (mismatch 2,833 against 2,643, trip 1,720 against 1,468, kick-back 657 against 566), so most of the rise is this machine's speed on the day; no run was repeated to separate the two.
 
-The CI run of 2026-12-24 started at 08:05 UTC took 1,617 s of wall time on a clean clone on a machine with 8 cores (`ci: wall time` in its log), and its runs 10,935 core-seconds, against the aims of 1,800 s and about 12,000 core-seconds. The table is what `make test` printed at its end: the runs of each bench and fault and their core-seconds, each run's length from its command file to the end of its log (doc/ci_time.py). Every run is one ngspice process on one thread, except the model bench's decks, which run four at a time and are counted deck by deck, and the flow, which runs OpenROAD on two threads and is counted by its length. A run's length also counts its waits for a core, so for a run on one thread it is at least its processor time. sim-typical is make model-params. The last column is the first CI run of the same day (2,455 s of wall time), on the same benches but for the decision bench, whose calibration now runs inside its measured transient (8.9 periods a run against 15.3, doc/design_notes.rst, Benches).
+The table is what `make test` printed at its end: the runs of each bench and fault and their core-seconds, each run's length from its command file to the end of its log (doc/ci_time.py). Every run is one ngspice process on one thread, except the model bench's decks, which run four at a time and are counted deck by deck, and the flow, which runs OpenROAD on two threads and is counted by its length. A run's length also counts its waits for a core, so for a run on one thread it is at least its processor time. sim-typical is make model-params. The last column is the CI run of 2026-12-24 at 15:09.
 
-Not all of the difference is the decision bench. The benches whose decks did not change took 9,903 core-seconds against 14,045 in the first run, 30 % fewer (macro 3,009 against 4,108, mismatch 2,526 against 3,495, trip 1,452 against 2,147), so this session's machine ran the same simulation in about 0.7 of the time. At the first run's speed the same work would come to about 15,500 core-seconds, over the aim, and on a 2-core machine of that speed to about 7,750 s, over CI's limit of 7,200 s. The aims are met in the measured run, which takes ci_time off the pending list, but the margin rests on the machine's speed: the macro, mismatch and trip benches are 65 % of the total, and the cuts tried on them each moved a figure or departed from a locked row's statement (doc/design_notes.rst, Solver settings and Benches).
-
-| Configuration | Bench or fault | Runs | Core-seconds | Run of 08:05 |
+| Configuration | Bench or fault | Runs | Core-seconds | Run of 12-24 15:09 |
 |---|---|---|---|---|
-| sim-typical | spec/model | 1 | 176 | 145 |
+| sim-typical | spec/model | 1 | 251 | 176 |
 | core | faults/missing_via | 1 | 1 | 1 |
-| core | spec/decision | 12 | 555 | 531 |
-| nensign | faults/controller_counter | 1 | 2 | 2 |
-| nensign | faults/matrix_writer_band | 1 | 174 | 244 |
-| nensign | faults/swap_pn | 4 | 158 | 213 |
+| core | spec/decision | 12 | 711 | 555 |
+| nensign | faults/controller_counter | 1 | 3 | 2 |
+| nensign | faults/matrix_writer_band | 1 | 285 | 174 |
+| nensign | faults/swap_pn | 4 | 294 | 158 |
 | nensign | spec/controller | 1 | 3 | 3 |
-| nensign | spec/decision | 12 | 582 | 501 |
-| nensign | spec/droop | 1 | 10 | 8 |
-| nensign | spec/flow | 1 | 125 | 118 |
-| nensign | spec/kickback | 2 | 566 | 558 |
-| nensign | spec/macro | 6 | 3214 | 3009 |
-| nensign | spec/mismatch | 30 | 2643 | 2526 |
-| nensign | spec/model | 1 | 313 | 274 |
-| nensign | spec/offset | 30 | 1568 | 602 |
-| nensign | spec/stress | 2 | 260 | 230 |
-| nensign | spec/switch | 1 | 318 | 341 |
-| nensign | spec/timeout | 4 | 170 | 176 |
-| nensign | spec/trip | 4 | 1468 | 1452 |
-| all | | 115 | 10935 | 16907 |
+| nensign | spec/decision | 12 | 665 | 582 |
+| nensign | spec/droop | 1 | 11 | 10 |
+| nensign | spec/flow | 1 | 154 | 125 |
+| nensign | spec/kickback | 2 | 657 | 566 |
+| nensign | spec/macro | 6 | 3530 | 3214 |
+| nensign | spec/mismatch | 30 | 2833 | 2643 |
+| nensign | spec/model | 1 | 305 | 313 |
+| nensign | spec/offset | 30 | 2058 | 1568 |
+| nensign | spec/recovery | 2 | 484 | none |
+| nensign | spec/stress | 2 | 320 | 260 |
+| nensign | spec/switch | 1 | 375 | 318 |
+| nensign | spec/timeout | 4 | 286 | 170 |
+| nensign | spec/trip | 4 | 1720 | 1468 |
+| all |  | 117 | 14946 | 12306 |
 
 ## Files
 
@@ -144,8 +144,8 @@ Not all of the difference is the decision bench. The benches whose decks did not
 | layout/ | the script that draws the core, and the one that makes its pictures in doc/ |
 | weights/ | the reference matrix and its seeded generator |
 | netlist/ | the matrix writer |
-| benches/ | ngspice decks, the macro, search, offset and stress benches, the stimulus writer and the crossing corners |
-| tests/ | pytest, the reference and stress vectors (tests/cases) and planted faults (tests/faults) |
+| benches/ | ngspice decks, the macro, search, offset, stress and recovery benches, the stimulus writer and the crossing corners |
+| tests/ | pytest, the reference, stress and recovery vectors with their generators (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the configurations (nensign.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
 | model/ | the real-number model, its weight include writer and the error-rate check |
 | rtl/ | the scan controller |
