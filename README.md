@@ -17,7 +17,7 @@ Each comparator output drives one minimum inverter, and the inverters set a NAND
 
 ## Results
 
-The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-25 started at 01:00 UTC on commit 1a6f09a (`.ci/run` in a fresh clone with an empty HOME on 8 cores: exit 0, 199 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and the three planted faults of that configuration caught, 2,233 s of wall time). That commit takes the band select and VCMP from an inverter on the hold cell's holdb and drops the delay cell in front of VCMP (doc/design_notes.rst, Plates left off VCM after a time-out). Figures marked "CI of 12-24" come from the CI run of 2026-12-24 started at 15:09 UTC on the design before that change. Figures marked "sim" come from `signoff sim` runs of one bench at one corner, of the design named beside them. "Schematic core" marks a figure with the core's schematic, run on 2026-12-23.
+The core is drawn (make layout) and every bench of signoff/nensign.toml simulates its extraction; the rest of the macro is the schematic with estimated wire loads. Figures marked "CI" come from the CI run of 2026-12-25 started at 01:00 UTC on commit 1a6f09a (`.ci/run` in a fresh clone with an empty HOME on 8 cores: exit 0, 199 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and the three planted faults of that configuration caught, 2,233 s of wall time). The CI run started at 02:44 UTC on commit d532d9f, which changes the documents, the rate sweep and how the macro and recovery benches share their flag reading, gave the same 41 figures of signoff/nensign.toml to the last digit and the same verdicts. That commit takes the band select and VCMP from an inverter on the hold cell's holdb and drops the delay cell in front of VCMP (doc/design_notes.rst, Plates left off VCM after a time-out). Figures marked "CI of 12-24" come from the CI run of 2026-12-24 started at 15:09 UTC on the design before that change. Figures marked "sim" come from `signoff sim` runs of one bench at one corner, of the design named beside them. "Schematic core" marks a figure with the core's schematic, run on 2026-12-23.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -108,33 +108,33 @@ CI runs `.ci/run`, which installs what it uses and runs `make test`.
 
 ## CI time
 
-The latest CI run, of 2026-12-25 started at 01:00 UTC on commit 1a6f09a on a clean clone on 8 cores with nothing else of this project running, exited 0 (199 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and 3 of 3 faults caught) and took 2,233 s of wall time (`ci: wall time` in its log) and 14,946 core-seconds, against the aims of 1,800 s and about 12,000. At that speed a 2-core machine would need about 7,470 s, over CI's limit of 7,200 s, so ci_time is back on the pending list. The recovery bench is new and takes 484 core-seconds. The rest took 14,462 against 12,306 in the CI run of 2026-12-24 at 15:09. The controller's flow, which simulates nothing of the macro, took 154 core-seconds against 125, and benches whose decks and run counts did not change, and whose circuit differs only by phase_gen's two gates, took 7 to 17 % more (mismatch 2,833 against 2,643, trip 1,720 against 1,468, kick-back 657 against 566), so most of the rise is this machine's speed on the day; no run was repeated to separate the two.
+The latest CI run, of 2026-12-25 started at 02:44 UTC on commit d532d9f on a clean clone on 8 cores with nothing else of this project running, exited 0 with the same verdicts and figures as the run before it and took 2,074 s of wall time and 14,157 core-seconds, about 7,080 s on 2 cores at that speed. Both are over the aims of 1,800 s and about 12,000, so ci_time is on the pending list. The run before it, of 2026-12-25 started at 01:00 UTC on commit 1a6f09a, on the same machine alone, exited 0 (199 pytest cases passed, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/nensign.toml with every failure on signoff/pending and 3 of 3 faults caught) and took 2,233 s of wall time (`ci: wall time` in its log) and 14,946 core-seconds, against the same aims; at that speed a 2-core machine would need about 7,470 s, over CI's limit of 7,200 s. The recovery bench is new and takes 399 to 484 core-seconds. In the run of 01:00 the rest took 14,462 against 12,306 in the CI run of 2026-12-24 at 15:09, and the two runs of 2026-12-25, on nearly the same design, differ by 789 core-seconds. The controller's flow, which simulates nothing of the macro, took 154 core-seconds against 125, and benches whose decks and run counts did not change, and whose circuit differs only by phase_gen's two gates, took 7 to 17 % more (mismatch 2,833 against 2,643, trip 1,720 against 1,468, kick-back 657 against 566), so most of the rise is this machine's speed on the day; no run was repeated to separate the two.
 
-The table is what `make test` printed at its end: the runs of each bench and fault and their core-seconds, each run's length from its command file to the end of its log (doc/ci_time.py). Every run is one ngspice process on one thread, except the model bench's decks, which run four at a time and are counted deck by deck, and the flow, which runs OpenROAD on two threads and is counted by its length. A run's length also counts its waits for a core, so for a run on one thread it is at least its processor time. sim-typical is make model-params. The last column is the CI run of 2026-12-24 at 15:09.
+The table is what `make test` printed at its end: the runs of each bench and fault and their core-seconds, each run's length from its command file to the end of its log (doc/ci_time.py). Every run is one ngspice process on one thread, except the model bench's decks, which run four at a time and are counted deck by deck, and the flow, which runs OpenROAD on two threads and is counted by its length. A run's length also counts its waits for a core, so for a run on one thread it is at least its processor time. sim-typical is make model-params. The last two columns are the CI runs of 2026-12-25 at 01:00 and of 2026-12-24 at 15:09.
 
-| Configuration | Bench or fault | Runs | Core-seconds | Run of 12-24 15:09 |
-|---|---|---|---|---|
-| sim-typical | spec/model | 1 | 251 | 176 |
-| core | faults/missing_via | 1 | 1 | 1 |
-| core | spec/decision | 12 | 711 | 555 |
-| nensign | faults/controller_counter | 1 | 3 | 2 |
-| nensign | faults/matrix_writer_band | 1 | 285 | 174 |
-| nensign | faults/swap_pn | 4 | 294 | 158 |
-| nensign | spec/controller | 1 | 3 | 3 |
-| nensign | spec/decision | 12 | 665 | 582 |
-| nensign | spec/droop | 1 | 11 | 10 |
-| nensign | spec/flow | 1 | 154 | 125 |
-| nensign | spec/kickback | 2 | 657 | 566 |
-| nensign | spec/macro | 6 | 3530 | 3214 |
-| nensign | spec/mismatch | 30 | 2833 | 2643 |
-| nensign | spec/model | 1 | 305 | 313 |
-| nensign | spec/offset | 30 | 2058 | 1568 |
-| nensign | spec/recovery | 2 | 484 | none |
-| nensign | spec/stress | 2 | 320 | 260 |
-| nensign | spec/switch | 1 | 375 | 318 |
-| nensign | spec/timeout | 4 | 286 | 170 |
-| nensign | spec/trip | 4 | 1720 | 1468 |
-| all |  | 117 | 14946 | 12306 |
+| Configuration | Bench or fault | Runs | Core-seconds, run of 02:44 | Run of 01:00 | Run of 12-24 15:09 |
+|---|---|---|---|---|---|
+| sim-typical | spec/model | 1 | 227 | 251 | 176 |
+| core | faults/missing_via | 1 | 2 | 1 | 1 |
+| core | spec/decision | 12 | 709 | 711 | 555 |
+| nensign | faults/controller_counter | 1 | 2 | 3 | 2 |
+| nensign | faults/matrix_writer_band | 1 | 196 | 285 | 174 |
+| nensign | faults/swap_pn | 4 | 205 | 294 | 158 |
+| nensign | spec/controller | 1 | 3 | 3 | 3 |
+| nensign | spec/decision | 12 | 644 | 665 | 582 |
+| nensign | spec/droop | 1 | 14 | 11 | 10 |
+| nensign | spec/flow | 1 | 140 | 154 | 125 |
+| nensign | spec/kickback | 2 | 616 | 657 | 566 |
+| nensign | spec/macro | 6 | 3503 | 3530 | 3214 |
+| nensign | spec/mismatch | 30 | 3006 | 2833 | 2643 |
+| nensign | spec/model | 1 | 295 | 305 | 313 |
+| nensign | spec/offset | 30 | 1746 | 2058 | 1568 |
+| nensign | spec/recovery | 2 | 399 | 484 | none |
+| nensign | spec/stress | 2 | 307 | 320 | 260 |
+| nensign | spec/switch | 1 | 347 | 375 | 318 |
+| nensign | spec/timeout | 4 | 220 | 286 | 170 |
+| nensign | spec/trip | 4 | 1578 | 1720 | 1468 |
+| all |  | 117 | 14157 | 14946 | 12306 |
 
 ## Files
 
