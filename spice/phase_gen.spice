@@ -34,11 +34,12 @@ x7 late clk VDD VSS sg13g2_dlygate4sd2_1
 x8 lategap late VDD VSS sg13g2_dlygate4sd1_1
 
 * reset, evaluation and reference phases
-* The band select and VCMP take the hold from an inverter on holdb, which rises about 0.12 ns
-* sooner than the hold cell's nor2 at slow; at the clear, late and lategap have already fallen.
-* VCMP's booster first only precharges the vcm gates' line to vdd and kicks it one delay cell
-* later, after the band select has fallen, so no further gap is needed, and the plates reach
-* vcm before the nodes float even when the time-out ends the hold at slow.
+* The band select and VCMP take the hold from an inverter on holdb, so EVAL falls about 0.13 ns
+* sooner than through the hold cell's nor2 at slow; at the clear, late and lategap have already
+* fallen. VCMP's booster first only precharges the vcm gates' line to vdd, which overlaps the
+* select's fall by about 40 ps at fast, and kicks it one delay cell later, after the select has
+* fallen, so no delay cell stands in front of VCMP and the plates reach vcm before the nodes
+* float even when the time-out ends the hold at slow.
 x21 holdx holdb VDD VSS sg13g2_inv_1
 x18 RST holdb clkb VDD VSS sg13g2_nor2_2
 x19 EVAL holdx lategap VDD VSS sg13g2_nand2_1
