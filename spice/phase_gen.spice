@@ -40,7 +40,7 @@ x8 lategap late VDD VSS sg13g2_dlygate4sd1_1
 * select's fall by about 40 ps at fast, and kicks it one delay cell later, after the select has
 * fallen, so no delay cell stands in front of VCMP and the plates reach vcm before the nodes
 * float even when the time-out ends the hold at slow.
-x21 holdx holdb VDD VSS sg13g2_inv_1
+x21 holdx holdb VDD VSS sg13g2_inv_1 $ smallest load on holdb, which also drives cmp and rst; two gate inputs behind it
 x18 RST holdb clkb VDD VSS sg13g2_nor2_2
 x19 EVAL holdx lategap VDD VSS sg13g2_nand2_1
 x20 VCMP holdx late VDD VSS sg13g2_and2_1
